@@ -1,0 +1,141 @@
+* Clock generator
+.subckt clock_generator clk p strobe_c load_c trk trke hld crst_a az_a trkh_a lin_a stb_a
++ crst_b az_b trkh_b lin_b stb_b vdd vss
+
+* Gate library, minimum sizes unless a driver
+.subckt cg_inv a y vdd vss wn=0.42 wp=0.84 l=0.15
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends cg_inv
+
+.subckt cg_nand2 a b y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends cg_nand2
+
+.subckt cg_nor2 a b y vdd vss
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends cg_nor2
+
+* Transmission-gate flip-flop, captures d on the rising edge of ck
+.subckt cg_flop d ck q qb vdd vss
+xckb ck ckb vdd vss cg_inv
+xt1n d ckb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt1p d ck m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmi m mb vdd vss cg_inv
+xmf mb mf vdd vss cg_inv l=0.3
+xt2n mf ck m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt2p mf ckb m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt3n mb ck s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt3p mb ckb s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsi s q vdd vss cg_inv
+xsf q sf vdd vss cg_inv l=0.3
+xt4n sf ckb s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt4p sf ck s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqb q qb vdd vss cg_inv
+.ends cg_flop
+
+* Slow stage, about 0.1 ns at tt: long channel and a wire-sized load
+.subckt cg_slow a y vdd vss
+xi a y vdd vss cg_inv l=0.25
+cw y vss 3f
+.ends cg_slow
+
+* Input buffer
+xin1 clk clkn vdd vss cg_inv wn=0.84 wp=1.68
+xin2 clkn ck vdd vss cg_inv wn=1.68 wp=3.36
+cw_ck ck vss 10f
+
+* Array select: P toggles on the falling edge, its rising-edge copy sel drives the arrays
+xptog pn clkn pq pn vdd vss cg_flop
+xsel pq ck sela selb vdd vss cg_flop
+xpout sela pbuf vdd vss cg_inv
+xpdrv pbuf p vdd vss cg_inv wn=0.84 wp=1.68
+
+* Rising-edge chain: c1 strobe, c2 hold ends, c3 track starts
+xc1a ck k1 vdd vss cg_slow
+xc1b k1 k2 vdd vss cg_slow
+xc1c k2 k3 vdd vss cg_slow
+xc1d k3 k4 vdd vss cg_slow
+xc1e k4 k5 vdd vss cg_slow
+xc1f k5 c1 vdd vss cg_slow
+xc2a c1 k6 vdd vss cg_slow
+xc2b k6 c2 vdd vss cg_slow
+xc3a c2 k8 vdd vss cg_slow
+xc3b k8 k9 vdd vss cg_slow
+xc3c k9 k10 vdd vss cg_slow
+xc3d k10 c3 vdd vss cg_slow
+
+* Array chains from sel and its complement, taps q1..q4
+xa1a sela ka1 vdd vss cg_slow
+xa1b ka1 qa1 vdd vss cg_slow
+xa2a qa1 ka2 vdd vss cg_slow
+xa2b ka2 qa2 vdd vss cg_slow
+xa3a qa2 ka3 vdd vss cg_slow
+xa3b ka3 qa3 vdd vss cg_slow
+xa4a qa3 ka4 vdd vss cg_slow
+xa4b ka4 qa4 vdd vss cg_slow
+xb1a selb kb1 vdd vss cg_slow
+xb1b kb1 qb1 vdd vss cg_slow
+xb2a qb1 kb2 vdd vss cg_slow
+xb2b kb2 qb2 vdd vss cg_slow
+xb3a qb2 kb3 vdd vss cg_slow
+xb3b kb3 qb3 vdd vss cg_slow
+xb4a qb3 kb4 vdd vss cg_slow
+xb4b kb4 qb4 vdd vss cg_slow
+
+* Track-and-hold and coarse phases
+xtke c3 c1 tken vdd vss cg_nand2
+xtked tken trke vdd vss cg_inv wn=1.68 wp=3.36
+xtrk c3 c2 trkn vdd vss cg_nand2
+xtrkd trkn trk vdd vss cg_inv wn=1.68 wp=3.36
+xhld c2 c3 hldn vdd vss cg_nor2
+xhldi hldn hldm vdd vss cg_inv
+xhldd hldm hld vdd vss cg_inv wn=1.68 wp=3.36
+xstb1 c1 stbn vdd vss cg_inv
+xstb2 stbn strobe_c vdd vss cg_inv wn=1.68 wp=3.36
+
+* Register load follows whichever array has just taken the lines, so the lines
+* change only after the array that was strobed has left them
+xld0 linan linbn ldr vdd vss cg_nand2
+xld1 ldr ld1 vdd vss cg_slow
+xld2 ld1 ld2 vdd vss cg_slow
+xld3 ld2 ldn vdd vss cg_inv
+xld4 ldn load_c vdd vss cg_inv wn=0.84 wp=1.68
+
+* Array A controls
+xcra qa1 qa4 crstan vdd vss cg_nor2
+xcrad crstan crstai vdd vss cg_inv
+xcrae crstai crst_a vdd vss cg_inv wn=1.68 wp=3.36
+xaza qa2 qa4 azan vdd vss cg_nor2
+xazad azan azai vdd vss cg_inv
+xazae azai az_a vdd vss cg_inv wn=1.68 wp=3.36
+xtha qa3 qa4 trkhan vdd vss cg_nor2
+xthad trkhan trkhai vdd vss cg_inv
+xthae trkhai trkh_a vdd vss cg_inv wn=1.68 wp=3.36
+xlna qa3 qa4 linan vdd vss cg_nand2
+xlnad linan lin_a vdd vss cg_inv wn=1.68 wp=3.36
+xsta qb2 stban vdd vss cg_inv
+xstad stban stb_a vdd vss cg_inv wn=1.68 wp=3.36
+
+* Array B controls
+xcrb qb1 qb4 crstbn vdd vss cg_nor2
+xcrbd crstbn crstbi vdd vss cg_inv
+xcrbe crstbi crst_b vdd vss cg_inv wn=1.68 wp=3.36
+xazb qb2 qb4 azbn vdd vss cg_nor2
+xazbd azbn azbi vdd vss cg_inv
+xazbe azbi az_b vdd vss cg_inv wn=1.68 wp=3.36
+xthb qb3 qb4 trkhbn vdd vss cg_nor2
+xthbd trkhbn trkhbi vdd vss cg_inv
+xthbe trkhbi trkh_b vdd vss cg_inv wn=1.68 wp=3.36
+xlnb qb3 qb4 linbn vdd vss cg_nand2
+xlnbd linbn lin_b vdd vss cg_inv wn=1.68 wp=3.36
+xstb qa2 stbbn vdd vss cg_inv
+xstbd stbbn stb_b vdd vss cg_inv wn=1.68 wp=3.36
+
+.ends clock_generator

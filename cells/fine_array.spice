@@ -1,0 +1,402 @@
+* Fine preamplifier array
+
+.subckt fine_array vhp vhn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 vcmr op0 op1 op2 op3 op4 op5 op6 op7 op8 op9 op10 on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 crst az trkh lin nbias vdd vss
+
+* make control complements, each drives 22 to 44 switch gates
+xminv_az_n az_b az vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminv_az_p az_b az vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xminv_trkh_n trkh_b trkh vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminv_trkh_p trkh_b trkh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xminv_lin_n lin_b lin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminv_lin_p lin_b lin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_az_b az_b vss 20f
+cw_trkh_b trkh_b vss 20f
+cw_lin_b lin_b vss 20f
+
+* hold the coupling-cap reset until trkh falls
+* The reset opens after az, so the az charge injection is stored with the offset.
+* Sized for 22 gates of the 2 um reset switches.
+xmhold_n1 crst_b crst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhold_n2 crst_b trkh vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhold_p1 hold_mid crst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmhold_p2 crst_b trkh hold_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmhold_out_n crst_hold crst_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmhold_out_p crst_hold crst_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_crst_hold crst_hold vss 20f
+
+* mirror nbias into a local PMOS reference, unit devices
+xmref_sink pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref_diode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_pgate pgate vss 20f
+
+* local tail bias at half the nbias density, to save tail headroom at the low level
+xmtail_source ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtail_diode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_ngate ngate vss 20f
+
+* input bias, 20 uA through a copy of one pair device over 0.55 V of tail headroom
+xmbias_source vbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xmbias_vgs vbias vbias bias_foot vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrbias bias_foot vss vss sky130_fd_pr__res_high_po w=0.69 l=58
+xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+cw_vbias vbias vss 20f
+
+* latch common mode, one LVT gate-source voltage at 10 uA
+* A low common mode keeps the latch kicks small and lets NMOS switches hold it.
+xmlatch_source vlatch pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlatch_vgs vlatch vlatch vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclatch vlatch vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+cw_vlatch vlatch vss 20f
+
+* bootstrap the switch gate lines
+* A transmission gate has no overdrive near 0.9 V at ss, -40 C, 1.62 V, so each held
+* node gets a gate line that rides about 0.8 VDD above it while trkh is high.
+* The 300 fF capacitor sets that share against about 60 fF of gate line.
+xmboost_p_discharge boost_p_bottom trkh_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmboost_p_charge boost_p_top boost_p vdd boost_p_top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmboost_p_connect boost_p trkh_b boost_p_top boost_p_top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmboost_p_follow boost_p_bottom boost_p vhp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmboost_p_off boost_p_mid trkh_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmboost_p_guard boost_p vdd boost_p_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcboost_p boost_p_top boost_p_bottom sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+cw_boost_p boost_p vss 20f
+xmboost_n_discharge boost_n_bottom trkh_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmboost_n_charge boost_n_top boost_n vdd boost_n_top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmboost_n_connect boost_n trkh_b boost_n_top boost_n_top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmboost_n_follow boost_n_bottom boost_n vhn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmboost_n_off boost_n_mid trkh_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmboost_n_guard boost_n vdd boost_n_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcboost_n boost_n_top boost_n_bottom sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+cw_boost_n boost_n vss 20f
+
+* preamplifier 0
+* held-node switches on the bootstrapped lines, line and vcmr switches as transmission gates
+xmtp0 cp0 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtn0 cn0 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp0_n cp0 lin r0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp0_p cp0 lin_b r0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln0_n cn0 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmln0_p cn0 lin_b vcmr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input caps, 100 fF, the load each line is settled for
+xcinp0 cp0 ap0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcinn0 cn0 an0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* cross-coupled reset, PMOS wide enough to settle near 1 V at ss, -40 C, 1.62 V
+* The straight branches never open, so they are poly resistors close to the on-resistance
+* of the cross switches. In reset the four branches balance and the differential transfer
+* from the caps to the gates is zero, so reset errors do not ripple.
+xrsp0 ap0 gp0 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xrsn0 an0 gn0 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xmxp0 gn0 az_b ap0 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmxn0 gp0 az_b an0 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp0 ap0 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbn0 an0 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* pair, moderate inversion at 20 uA with a small gate load
+xmip0 kp0 gp0 s0 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmin0 kn0 gn0 s0 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* cascodes at VDD hold the pair drains still across the common-mode step
+xmkp0 xp0 vdd kp0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmkn0 xn0 vdd kn0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tail, four units of the local tail bias
+xmtail0 s0 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+* loads, 15 uA from long PMOS sources and 50 kohm for the other 5 uA
+xrlp0 vdd xp0 vss sky130_fd_pr__res_high_po w=0.35 l=52
+xrln0 vdd xn0 vss sky130_fd_pr__res_high_po w=0.35 l=52
+xmlp0 xp0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmln0 xn0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* coupling caps, 100 fF, and strong resets so latch kicks drain quickly
+xccp0 xp0 op0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xccn0 xn0 on0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xmcp0 op0 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn0 on0 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* preamplifier 1, as preamplifier 0
+xmtp1 cp1 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtn1 cn1 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp1_n cp1 lin r1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp1_p cp1 lin_b r1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln1_n cn1 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmln1_p cn1 lin_b vcmr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcinp1 cp1 ap1 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcinn1 cn1 an1 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xrsp1 ap1 gp1 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xrsn1 an1 gn1 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xmxp1 gn1 az_b ap1 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmxn1 gp1 az_b an1 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp1 ap1 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbn1 an1 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmip1 kp1 gp1 s1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmin1 kn1 gn1 s1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmkp1 xp1 vdd kp1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmkn1 xn1 vdd kn1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail1 s1 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xrlp1 vdd xp1 vss sky130_fd_pr__res_high_po w=0.35 l=52
+xrln1 vdd xn1 vss sky130_fd_pr__res_high_po w=0.35 l=52
+xmlp1 xp1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmln1 xn1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xccp1 xp1 op1 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xccn1 xn1 on1 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xmcp1 op1 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn1 on1 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* preamplifier 2, as preamplifier 0
+xmtp2 cp2 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtn2 cn2 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp2_n cp2 lin r2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp2_p cp2 lin_b r2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln2_n cn2 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmln2_p cn2 lin_b vcmr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcinp2 cp2 ap2 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcinn2 cn2 an2 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xrsp2 ap2 gp2 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xrsn2 an2 gn2 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xmxp2 gn2 az_b ap2 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmxn2 gp2 az_b an2 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp2 ap2 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbn2 an2 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmip2 kp2 gp2 s2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmin2 kn2 gn2 s2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmkp2 xp2 vdd kp2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmkn2 xn2 vdd kn2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail2 s2 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xrlp2 vdd xp2 vss sky130_fd_pr__res_high_po w=0.35 l=52
+xrln2 vdd xn2 vss sky130_fd_pr__res_high_po w=0.35 l=52
+xmlp2 xp2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmln2 xn2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xccp2 xp2 op2 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xccn2 xn2 on2 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xmcp2 op2 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn2 on2 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* preamplifier 3, as preamplifier 0
+xmtp3 cp3 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtn3 cn3 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp3_n cp3 lin r3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp3_p cp3 lin_b r3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln3_n cn3 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmln3_p cn3 lin_b vcmr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcinp3 cp3 ap3 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcinn3 cn3 an3 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xrsp3 ap3 gp3 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xrsn3 an3 gn3 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xmxp3 gn3 az_b ap3 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmxn3 gp3 az_b an3 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp3 ap3 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbn3 an3 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmip3 kp3 gp3 s3 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmin3 kn3 gn3 s3 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmkp3 xp3 vdd kp3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmkn3 xn3 vdd kn3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail3 s3 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xrlp3 vdd xp3 vss sky130_fd_pr__res_high_po w=0.35 l=52
+xrln3 vdd xn3 vss sky130_fd_pr__res_high_po w=0.35 l=52
+xmlp3 xp3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmln3 xn3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xccp3 xp3 op3 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xccn3 xn3 on3 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xmcp3 op3 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn3 on3 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* preamplifier 4, as preamplifier 0
+xmtp4 cp4 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtn4 cn4 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp4_n cp4 lin r4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp4_p cp4 lin_b r4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln4_n cn4 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmln4_p cn4 lin_b vcmr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcinp4 cp4 ap4 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcinn4 cn4 an4 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xrsp4 ap4 gp4 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xrsn4 an4 gn4 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xmxp4 gn4 az_b ap4 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmxn4 gp4 az_b an4 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp4 ap4 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbn4 an4 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmip4 kp4 gp4 s4 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmin4 kn4 gn4 s4 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmkp4 xp4 vdd kp4 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmkn4 xn4 vdd kn4 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail4 s4 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xrlp4 vdd xp4 vss sky130_fd_pr__res_high_po w=0.35 l=52
+xrln4 vdd xn4 vss sky130_fd_pr__res_high_po w=0.35 l=52
+xmlp4 xp4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmln4 xn4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xccp4 xp4 op4 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xccn4 xn4 on4 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xmcp4 op4 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn4 on4 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* preamplifier 5, as preamplifier 0
+xmtp5 cp5 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtn5 cn5 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp5_n cp5 lin r5 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp5_p cp5 lin_b r5 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln5_n cn5 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmln5_p cn5 lin_b vcmr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcinp5 cp5 ap5 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcinn5 cn5 an5 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xrsp5 ap5 gp5 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xrsn5 an5 gn5 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xmxp5 gn5 az_b ap5 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmxn5 gp5 az_b an5 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp5 ap5 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbn5 an5 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmip5 kp5 gp5 s5 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmin5 kn5 gn5 s5 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmkp5 xp5 vdd kp5 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmkn5 xn5 vdd kn5 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail5 s5 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xrlp5 vdd xp5 vss sky130_fd_pr__res_high_po w=0.35 l=52
+xrln5 vdd xn5 vss sky130_fd_pr__res_high_po w=0.35 l=52
+xmlp5 xp5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmln5 xn5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xccp5 xp5 op5 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xccn5 xn5 on5 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xmcp5 op5 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn5 on5 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* preamplifier 6, as preamplifier 0
+xmtp6 cp6 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtn6 cn6 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp6_n cp6 lin r6 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp6_p cp6 lin_b r6 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln6_n cn6 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmln6_p cn6 lin_b vcmr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcinp6 cp6 ap6 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcinn6 cn6 an6 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xrsp6 ap6 gp6 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xrsn6 an6 gn6 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xmxp6 gn6 az_b ap6 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmxn6 gp6 az_b an6 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp6 ap6 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbn6 an6 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmip6 kp6 gp6 s6 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmin6 kn6 gn6 s6 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmkp6 xp6 vdd kp6 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmkn6 xn6 vdd kn6 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail6 s6 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xrlp6 vdd xp6 vss sky130_fd_pr__res_high_po w=0.35 l=52
+xrln6 vdd xn6 vss sky130_fd_pr__res_high_po w=0.35 l=52
+xmlp6 xp6 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmln6 xn6 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xccp6 xp6 op6 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xccn6 xn6 on6 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xmcp6 op6 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn6 on6 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* preamplifier 7, as preamplifier 0
+xmtp7 cp7 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtn7 cn7 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp7_n cp7 lin r7 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp7_p cp7 lin_b r7 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln7_n cn7 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmln7_p cn7 lin_b vcmr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcinp7 cp7 ap7 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcinn7 cn7 an7 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xrsp7 ap7 gp7 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xrsn7 an7 gn7 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xmxp7 gn7 az_b ap7 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmxn7 gp7 az_b an7 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp7 ap7 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbn7 an7 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmip7 kp7 gp7 s7 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmin7 kn7 gn7 s7 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmkp7 xp7 vdd kp7 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmkn7 xn7 vdd kn7 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail7 s7 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xrlp7 vdd xp7 vss sky130_fd_pr__res_high_po w=0.35 l=52
+xrln7 vdd xn7 vss sky130_fd_pr__res_high_po w=0.35 l=52
+xmlp7 xp7 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmln7 xn7 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xccp7 xp7 op7 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xccn7 xn7 on7 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xmcp7 op7 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn7 on7 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* preamplifier 8, as preamplifier 0
+xmtp8 cp8 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtn8 cn8 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp8_n cp8 lin r8 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp8_p cp8 lin_b r8 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln8_n cn8 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmln8_p cn8 lin_b vcmr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcinp8 cp8 ap8 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcinn8 cn8 an8 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xrsp8 ap8 gp8 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xrsn8 an8 gn8 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xmxp8 gn8 az_b ap8 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmxn8 gp8 az_b an8 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp8 ap8 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbn8 an8 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmip8 kp8 gp8 s8 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmin8 kn8 gn8 s8 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmkp8 xp8 vdd kp8 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmkn8 xn8 vdd kn8 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail8 s8 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xrlp8 vdd xp8 vss sky130_fd_pr__res_high_po w=0.35 l=52
+xrln8 vdd xn8 vss sky130_fd_pr__res_high_po w=0.35 l=52
+xmlp8 xp8 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmln8 xn8 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xccp8 xp8 op8 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xccn8 xn8 on8 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xmcp8 op8 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn8 on8 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* preamplifier 9, as preamplifier 0
+xmtp9 cp9 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtn9 cn9 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp9_n cp9 lin r9 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp9_p cp9 lin_b r9 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln9_n cn9 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmln9_p cn9 lin_b vcmr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcinp9 cp9 ap9 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcinn9 cn9 an9 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xrsp9 ap9 gp9 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xrsn9 an9 gn9 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xmxp9 gn9 az_b ap9 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmxn9 gp9 az_b an9 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp9 ap9 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbn9 an9 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmip9 kp9 gp9 s9 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmin9 kn9 gn9 s9 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmkp9 xp9 vdd kp9 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmkn9 xn9 vdd kn9 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail9 s9 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xrlp9 vdd xp9 vss sky130_fd_pr__res_high_po w=0.35 l=52
+xrln9 vdd xn9 vss sky130_fd_pr__res_high_po w=0.35 l=52
+xmlp9 xp9 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmln9 xn9 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xccp9 xp9 op9 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xccn9 xn9 on9 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xmcp9 op9 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn9 on9 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* preamplifier 10, as preamplifier 0
+xmtp10 cp10 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtn10 cn10 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp10_n cp10 lin r10 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp10_p cp10 lin_b r10 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln10_n cn10 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmln10_p cn10 lin_b vcmr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcinp10 cp10 ap10 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcinn10 cn10 an10 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xrsp10 ap10 gp10 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xrsn10 an10 gn10 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
+xmxp10 gn10 az_b ap10 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmxn10 gp10 az_b an10 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp10 ap10 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbn10 an10 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmip10 kp10 gp10 s10 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmin10 kn10 gn10 s10 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmkp10 xp10 vdd kp10 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmkn10 xn10 vdd kn10 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail10 s10 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xrlp10 vdd xp10 vss sky130_fd_pr__res_high_po w=0.35 l=52
+xrln10 vdd xn10 vss sky130_fd_pr__res_high_po w=0.35 l=52
+xmlp10 xp10 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmln10 xn10 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xccp10 xp10 op10 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xccn10 xn10 on10 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xmcp10 op10 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn10 on10 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends fine_array

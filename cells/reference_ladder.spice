@@ -1,0 +1,325 @@
+* Reference ladder with gain and offset trim
+.subckt reference_ladder refp refn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17
++ t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40
++ t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
++ t64 vcmr os0 os1 os2 os3 os4 os5 os6 os7 os8 os9 os10 os11 os12 os13 os14 os15 osb0 osb1 osb2
++ osb3 osb4 osb5 osb6 osb7 osb8 osb9 osb10 osb11 osb12 osb13 osb14 osb15 gs0 gs1 gs2 gs3 gs4 gs5
++ gs6 gs7 gs8 gs9 gs10 gs11 gs12 gs13 gs14 gs15 gsb0 gsb1 gsb2 gsb3 gsb4 gsb5 gsb6 gsb7 gsb8
++ gsb9 gsb10 gsb11 gsb12 gsb13 gsb14 gsb15 vdd vss
+
+* Unit resistor is 265 ohm (w=5.73, l=3.4). A parallel group uses m with a matching mult,
+* so its one mismatch draw carries the reduced sigma of the group.
+
+* Main segment is six units in parallel (44 ohm, 3.4 kohm string, 0.3 mA). Eleven lines draw
+* their charge from one region of the ladder at once, and a 20 kohm string leaves
+* several LSB of error 20 ns after a subrange change at ss_cold.
+* main ladder
+xrm0 t0 t1 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm1 t1 t2 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm2 t2 t3 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm3 t3 t4 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm4 t4 t5 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm5 t5 t6 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm6 t6 t7 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm7 t7 t8 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm8 t8 t9 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm9 t9 t10 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm10 t10 t11 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm11 t11 t12 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm12 t12 t13 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm13 t13 t14 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm14 t14 t15 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm15 t15 t16 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm16 t16 t17 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm17 t17 t18 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm18 t18 t19 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm19 t19 t20 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm20 t20 t21 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm21 t21 t22 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm22 t22 t23 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm23 t23 t24 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm24 t24 t25 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm25 t25 t26 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm26 t26 t27 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm27 t27 t28 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm28 t28 t29 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm29 t29 t30 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm30 t30 t31 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm31 t31 t32 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm32 t32 t33 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm33 t33 t34 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm34 t34 t35 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm35 t35 t36 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm36 t36 t37 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm37 t37 t38 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm38 t38 t39 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm39 t39 t40 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm40 t40 t41 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm41 t41 t42 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm42 t42 t43 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm43 t43 t44 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm44 t44 t45 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm45 t45 t46 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm46 t46 t47 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm47 t47 t48 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm48 t48 t49 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm49 t49 t50 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm50 t50 t51 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm51 t51 t52 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm52 t52 t53 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm53 t53 t54 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm54 t54 t55 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm55 t55 t56 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm56 t56 t57 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm57 t57 t58 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm58 t58 t59 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm59 t59 t60 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm60 t60 t61 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm61 t61 t62 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm62 t62 t63 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm63 t63 t64 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+
+* top gain string
+* Two groups of three units (four main segments) are fixed. Graded segments follow,
+* in main segments:
+* 2/7 for steps 1-5, 1/6+1/7 for 6-10, 1/3 for 11-15, so each step moves T63-T1 by
+* 0.5 LSB within 5% over the whole code range.
+xgtfixed0 t64 gtf vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=3 m=3
+xgtfixed1 gtf gt0 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=3 m=3
+xrgt1a gt0 rgt1m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgt1b rgt1m gt1 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgt2a gt1 rgt2m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgt2b rgt2m gt2 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgt3a gt2 rgt3m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgt3b rgt3m gt3 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgt4a gt3 rgt4m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgt4b rgt4m gt4 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgt5a gt4 rgt5m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgt5b rgt5m gt5 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgt6a gt5 rgt6m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=36 m=36
+xrgt6b rgt6m gt6 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgt7a gt6 rgt7m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=36 m=36
+xrgt7b rgt7m gt7 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgt8a gt7 rgt8m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=36 m=36
+xrgt8b rgt8m gt8 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgt9a gt8 rgt9m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=36 m=36
+xrgt9b rgt9m gt9 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgt10a gt9 rgt10m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=36 m=36
+xrgt10b rgt10m gt10 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgt11 gt10 gt11 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=18 m=18
+xrgt12 gt11 gt12 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=18 m=18
+xrgt13 gt12 gt13 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=18 m=18
+xrgt14 gt13 gt14 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=18 m=18
+xrgt15 gt14 gt15 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=18 m=18
+
+* bottom gain string
+xgbfixed0 t0 gbf vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=3 m=3
+xgbfixed1 gbf gb0 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=3 m=3
+xrgb1a gb0 rgb1m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgb1b rgb1m gb1 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgb2a gb1 rgb2m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgb2b rgb2m gb2 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgb3a gb2 rgb3m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgb3b rgb3m gb3 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgb4a gb3 rgb4m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgb4b rgb4m gb4 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgb5a gb4 rgb5m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgb5b rgb5m gb5 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgb6a gb5 rgb6m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=36 m=36
+xrgb6b rgb6m gb6 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgb7a gb6 rgb7m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=36 m=36
+xrgb7b rgb7m gb7 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgb8a gb7 rgb8m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=36 m=36
+xrgb8b rgb8m gb8 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgb9a gb8 rgb9m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=36 m=36
+xrgb9b rgb9m gb9 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgb10a gb9 rgb10m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=36 m=36
+xrgb10b rgb10m gb10 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
+xrgb11 gb10 gb11 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=18 m=18
+xrgb12 gb11 gb12 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=18 m=18
+xrgb13 gb12 gb13 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=18 m=18
+xrgb14 gb13 gb14 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=18 m=18
+xrgb15 gb14 gb15 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=18 m=18
+
+* gain switches
+* Each switch stays under 0.1% of the string at every corner. PMOS 3150 um is about
+* 3.3 ohm at ss_cold, NMOS 400 um about 2.5 ohm at ff_hot.
+* The common node of each group is REFP or REFN, so the large drain capacitance sits on
+* the reference and not on a ladder node.
+xpg0 gt15 gsb0 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
+xng0 gb15 gs0 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
+xpg1 gt14 gsb1 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
+xng1 gb14 gs1 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
+xpg2 gt13 gsb2 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
+xng2 gb13 gs2 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
+xpg3 gt12 gsb3 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
+xng3 gb12 gs3 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
+xpg4 gt11 gsb4 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
+xng4 gb11 gs4 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
+xpg5 gt10 gsb5 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
+xng5 gb10 gs5 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
+xpg6 gt9 gsb6 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
+xng6 gb9 gs6 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
+xpg7 gt8 gsb7 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
+xng7 gb8 gs7 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
+xpg8 gt7 gsb8 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
+xng8 gb7 gs8 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
+xpg9 gt6 gsb9 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
+xng9 gb6 gs9 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
+xpg10 gt5 gsb10 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
+xng10 gb5 gs10 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
+xpg11 gt4 gsb11 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
+xng11 gb4 gs11 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
+xpg12 gt3 gsb12 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
+xng12 gb3 gs12 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
+xpg13 gt2 gsb13 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
+xng13 gb2 gs13 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
+xpg14 gt1 gsb14 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
+xng14 gb1 gs14 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
+xpg15 gt0 gsb15 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
+xng15 gb0 gs15 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
+
+* Offset trim moves VCMR instead of the ladder. Every threshold is V(tap) - VCMR, so the
+* effect is the same, and no offset switch carries the ladder current. The divider is
+* 38 units (0.1 mA) with taps every quarter unit, 1/152 of the reference, which is half
+* a main segment (0.5 LSB).
+* common-mode divider with offset taps
+xrvu0 refp vu1 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvu1 vu1 vu2 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvu2 vu2 vu3 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvu3 vu3 vu4 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvu4 vu4 vu5 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvu5 vu5 vu6 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvu6 vu6 vu7 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvu7 vu7 vu8 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvu8 vu8 vu9 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvu9 vu9 vu10 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvu10 vu10 vu11 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvu11 vu11 vu12 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvu12 vu12 vu13 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvu13 vu13 vu14 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvu14 vu14 vu15 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvu15 vu15 vu16 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvu16 vu16 v15 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrv15 v15 v14 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=4 m=4
+xrv14 v14 v13 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=4 m=4
+xrv13 v13 v12 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=4 m=4
+xrv12 v12 v11 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=4 m=4
+xrv11 v11 v10 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=4 m=4
+xrv10 v10 v9 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=4 m=4
+xrv9 v9 v8 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=4 m=4
+xrv8 v8 v7 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=4 m=4
+xrv7 v7 v6 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=4 m=4
+xrv6 v6 v5 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=4 m=4
+xrv5 v5 v4 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=4 m=4
+xrv4 v4 v3 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=4 m=4
+xrv3 v3 v2 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=4 m=4
+xrv2 v2 v1 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=4 m=4
+xrv1 v1 v0 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=4 m=4
+xrv0 v0 vl0 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=4 m=4
+xrvl0 vl0 vl1 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvl1 vl1 vl2 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvl2 vl2 vl3 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvl3 vl3 vl4 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvl4 vl4 vl5 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvl5 vl5 vl6 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvl6 vl6 vl7 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvl7 vl7 vl8 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvl8 vl8 vl9 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvl9 vl9 vl10 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvl10 vl10 vl11 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvl11 vl11 vl12 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvl12 vl12 vl13 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvl13 vl13 vl14 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvl14 vl14 vl15 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvl15 vl15 vl16 vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+xrvl16 vl16 refn vss sky130_fd_pr__res_high_po w=5.73 l=3.4
+
+* offset select onto the decoupled common mode
+* No DC current flows here, so small lvt devices are enough around 0.75 V.
+xno0 vcmr os0 v15 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno1 vcmr os1 v14 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno2 vcmr os2 v13 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno3 vcmr os3 v12 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno4 vcmr os4 v11 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno5 vcmr os5 v10 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno6 vcmr os6 v9 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno7 vcmr os7 v8 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno8 vcmr os8 v7 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno9 vcmr os9 v6 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno10 vcmr os10 v5 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno11 vcmr os11 v4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno12 vcmr os12 v3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno13 vcmr os13 v2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno14 vcmr os14 v1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno15 vcmr os15 v0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* common-mode decoupling, 20 pF
+xcvcmr vcmr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+
+* tap wiring to the matrix and coarse comparators
+cw_t0 t0 vss 10f
+cw_t1 t1 vss 10f
+cw_t2 t2 vss 10f
+cw_t3 t3 vss 10f
+cw_t4 t4 vss 10f
+cw_t5 t5 vss 10f
+cw_t6 t6 vss 10f
+cw_t7 t7 vss 10f
+cw_t8 t8 vss 10f
+cw_t9 t9 vss 10f
+cw_t10 t10 vss 10f
+cw_t11 t11 vss 10f
+cw_t12 t12 vss 10f
+cw_t13 t13 vss 10f
+cw_t14 t14 vss 10f
+cw_t15 t15 vss 10f
+cw_t16 t16 vss 10f
+cw_t17 t17 vss 10f
+cw_t18 t18 vss 10f
+cw_t19 t19 vss 10f
+cw_t20 t20 vss 10f
+cw_t21 t21 vss 10f
+cw_t22 t22 vss 10f
+cw_t23 t23 vss 10f
+cw_t24 t24 vss 10f
+cw_t25 t25 vss 10f
+cw_t26 t26 vss 10f
+cw_t27 t27 vss 10f
+cw_t28 t28 vss 10f
+cw_t29 t29 vss 10f
+cw_t30 t30 vss 10f
+cw_t31 t31 vss 10f
+cw_t32 t32 vss 10f
+cw_t33 t33 vss 10f
+cw_t34 t34 vss 10f
+cw_t35 t35 vss 10f
+cw_t36 t36 vss 10f
+cw_t37 t37 vss 10f
+cw_t38 t38 vss 10f
+cw_t39 t39 vss 10f
+cw_t40 t40 vss 10f
+cw_t41 t41 vss 10f
+cw_t42 t42 vss 10f
+cw_t43 t43 vss 10f
+cw_t44 t44 vss 10f
+cw_t45 t45 vss 10f
+cw_t46 t46 vss 10f
+cw_t47 t47 vss 10f
+cw_t48 t48 vss 10f
+cw_t49 t49 vss 10f
+cw_t50 t50 vss 10f
+cw_t51 t51 vss 10f
+cw_t52 t52 vss 10f
+cw_t53 t53 vss 10f
+cw_t54 t54 vss 10f
+cw_t55 t55 vss 10f
+cw_t56 t56 vss 10f
+cw_t57 t57 vss 10f
+cw_t58 t58 vss 10f
+cw_t59 t59 vss 10f
+cw_t60 t60 vss 10f
+cw_t61 t61 vss 10f
+cw_t62 t62 vss 10f
+cw_t63 t63 vss 10f
+cw_t64 t64 vss 10f
+.ends reference_ladder

@@ -1,0 +1,72 @@
+* Source followers with VB replica loop
+.subckt source_follower thp thn vhp vhn vb vcmr nbias vdd vss
+
+* follow the top plates, body tied to source in deep n-well
+* Ten 8/0.5 fingers at 0.5 mA give a gain of 0.98 and settle the 1.5 pF flash load in a
+* fraction of a ns. Fingers, sinks and replica are separate instances, because copies
+* made with m share one mismatch draw and the replica must track the followers.
+xfollow_p0 vdd thp vhp vhp sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollow_p1 vdd thp vhp vhp sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollow_p2 vdd thp vhp vhp sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollow_p3 vdd thp vhp vhp sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollow_p4 vdd thp vhp vhp sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollow_p5 vdd thp vhp vhp sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollow_p6 vdd thp vhp vhp sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollow_p7 vdd thp vhp vhp sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollow_p8 vdd thp vhp vhp sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollow_p9 vdd thp vhp vhp sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollow_n0 vdd thn vhn vhn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollow_n1 vdd thn vhn vhn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollow_n2 vdd thn vhn vhn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollow_n3 vdd thn vhn vhn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollow_n4 vdd thn vhn vhn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollow_n5 vdd thn vhn vhn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollow_n6 vdd thn vhn vhn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollow_n7 vdd thn vhn vhn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollow_n8 vdd thn vhn vhn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollow_n9 vdd thn vhn vhn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* sink 0.5 mA each, 50 bias units in five groups
+xsink_p0 vhp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
+xsink_p1 vhp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
+xsink_p2 vhp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
+xsink_p3 vhp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
+xsink_p4 vhp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
+xsink_n0 vhn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
+xsink_n1 vhn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
+xsink_n2 vhn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
+xsink_n3 vhn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
+xsink_n4 vhn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
+
+* replicate one follower at a fifth of its current
+* The fingers are 7 um, not 8, so the replica runs denser and the followers sit about
+* 10 mV high. This cancels most of the amplifier's finite-gain error and centres the
+* followers' hold-phase common mode, which sits about 10 mV below the track phase.
+xreplica0 vdd vb replica replica sky130_fd_pr__nfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xreplica1 vdd vb replica replica sky130_fd_pr__nfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xreplica_sink0 replica nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xreplica_sink1 replica nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xreplica_sink2 replica nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xreplica_sink3 replica nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xreplica_sink4 replica nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+
+* hold the replica at vcmr, 40 uA tail
+* The pair and its load are 32 and 64 um2 so that their mismatch stays near 1 mV.
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xpair_ref mirror vcmr tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpair_rep vb replica tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* mirror the load, wide so the output device stays saturated with vb 0.2 V below VDD at ss
+xload_ref mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xload_rep vb mirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* decouple vb, 2.4 pF in two plates, the loop's dominant pole
+xdec_a vb vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
+xdec_b vb vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
+
+* wiring
+cw_vhp vhp vss 20f
+cw_vhn vhn vss 20f
+cw_vb vb vss 20f
+
+.ends
