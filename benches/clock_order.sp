@@ -29,6 +29,7 @@ tran 10p 130n
 let half = v(vdd)[0]/2
 let worst = 1
 let load_after_strobe = 0
+let encoder_hold = 25
 let sel_a_seen = 0
 let sel_b_seen = 0
 
@@ -90,9 +91,11 @@ foreach edge 4 5
   meas tran trk_fall when v(trk)=$&half fall=1 from=$&tf to=$&fwindow
   unlet hld_rise
   meas tran hld_rise when v(hld)=$&half rise=1 from=$&tf to=$&fwindow
+  unlet stb_o_fall
+  meas tran stb_o_fall when v(stb_$o)=$&half fall=1 from=$&tf to=$&fwindow
 
   * Separations that the timing table needs, in ns
-  let gaps = vector(16)
+  let gaps = vector(17)
   let gaps[0] = az_s_fall - crst_s_fall
   let gaps[1] = hld_fall - az_s_fall
   let gaps[2] = trkh_s_fall - az_s_fall
@@ -109,9 +112,10 @@ foreach edge 4 5
   let gaps[13] = hld_rise - trk_fall
   let gaps[14] = crst_o_rise - lin_o_fall
   let gaps[15] = trk_rise - hld_fall
+  let gaps[16] = stb_o_fall - hld_rise
   let gaps = gaps * 1e9
   let index = 0
-  while index < 16
+  while index < 17
     let gap = gaps[index]
     echo "cycle $edge gap $&index: $&gap ns"
     let index = index + 1
@@ -125,6 +129,10 @@ foreach edge 4 5
   if load_delay > load_after_strobe
     let load_after_strobe = load_delay
   end
+  let hold = (stb_o_fall - tf) * 1e9
+  if hold < encoder_hold
+    let encoder_hold = hold
+  end
 end
 
 * Both arrays must have been selected once
@@ -134,5 +142,6 @@ if both < 1
 end
 echo "clock_min_separation_ns = $&worst"
 echo "clock_load_after_strobe_ns = $&load_after_strobe"
+echo "clock_encoder_hold_ns = $&encoder_hold"
 .endc
 .end

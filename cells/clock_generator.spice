@@ -57,6 +57,18 @@ xsel pq ck sela selb vdd vss cg_flop
 xpout sela pbuf vdd vss cg_inv
 xpdrv pbuf p vdd vss cg_inv wn=0.84 wp=1.68
 
+* Fine latch strobes end about 2 ns after the falling edge, gated by P delayed:
+* the encoder has read them by then, and the array, already in reset, has the
+* rest of the cycle to absorb the latch's reset kick before it samples again
+xpda pq kpa1 vdd vss cg_inv l=1
+xpdb kpa1 kpa2 vdd vss cg_inv l=1
+xpdc kpa2 kpa3 vdd vss cg_inv l=1
+xpdd kpa3 pad vdd vss cg_inv l=1
+xpde pn kpb1 vdd vss cg_inv l=1
+xpdf kpb1 kpb2 vdd vss cg_inv l=1
+xpdg kpb2 kpb3 vdd vss cg_inv l=1
+xpdh kpb3 pbd vdd vss cg_inv l=1
+
 * Rising-edge chain: c1 strobe, c2 hold ends, c3 track starts
 xc1a ck k1 vdd vss cg_slow
 xc1b k1 k2 vdd vss cg_slow
@@ -120,7 +132,7 @@ xthad trkhan trkhai vdd vss cg_inv
 xthae trkhai trkh_a vdd vss cg_inv wn=1.68 wp=3.36
 xlna qa3 qa4 linan vdd vss cg_nand2
 xlnad linan lin_a vdd vss cg_inv wn=1.68 wp=3.36
-xsta qb2 stban vdd vss cg_inv
+xsta qb2 pbd stban vdd vss cg_nand2
 xstad stban stb_a vdd vss cg_inv wn=1.68 wp=3.36
 
 * Array B controls
@@ -135,7 +147,7 @@ xthbd trkhbn trkhbi vdd vss cg_inv
 xthbe trkhbi trkh_b vdd vss cg_inv wn=1.68 wp=3.36
 xlnb qb3 qb4 linbn vdd vss cg_nand2
 xlnbd linbn lin_b vdd vss cg_inv wn=1.68 wp=3.36
-xstb qa2 stbbn vdd vss cg_inv
+xstb qa2 pad stbbn vdd vss cg_nand2
 xstbd stbbn stb_b vdd vss cg_inv wn=1.68 wp=3.36
 
 .ends clock_generator

@@ -2,9 +2,9 @@
 
 .subckt fine_array vhp vhn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 vcmr op0 op1 op2 op3 op4 op5 op6 op7 op8 op9 op10 on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 crst az trkh lin nbias vdd vss
 
-* make control complements, each drives 22 to 44 switch gates
-xminv_az_n az_b az vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xminv_az_p az_b az vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* make control complements, sized for 44, 4 and 11 switch gates
+xminv_az_n az_b az vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xminv_az_p az_b az vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xminv_trkh_n trkh_b trkh vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xminv_trkh_p trkh_b trkh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xminv_lin_n lin_b lin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,10 +34,10 @@ xmtail_source ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.1
 xmtail_diode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_ngate ngate vss 20f
 
-* input bias, 20 uA through a copy of one pair device over 0.55 V of tail headroom
+* input bias, 20 uA through a copy of one pair device over about 0.5 V of tail headroom
 xmbias_source vbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 xmbias_vgs vbias vbias bias_foot vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrbias bias_foot vss vss sky130_fd_pr__res_high_po w=0.69 l=58
+xrbias bias_foot vss vss sky130_fd_pr__res_high_po w=0.69 l=52
 xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 cw_vbias vbias vss 20f
 
@@ -48,7 +48,7 @@ xmlatch_vgs vlatch vlatch vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.4 ad=0.5
 xclatch vlatch vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 cw_vlatch vlatch vss 20f
 
-* bootstrap the switch gate lines
+* bootstrap the trkh gate lines, one per held node
 * A transmission gate has no overdrive near 0.9 V at ss, -40 C, 1.62 V, so each held
 * node gets a gate line that rides about 0.8 VDD above it while trkh is high.
 * The 300 fF capacitor sets that share against about 60 fF of gate line.
@@ -70,13 +70,13 @@ xcboost_n boost_n_top boost_n_bottom sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 cw_boost_n boost_n vss 20f
 
 * preamplifier 0
-* held-node switches on the bootstrapped lines, line and vcmr switches as transmission gates
+* held-node switches on the bootstrapped lines, the line switch as a transmission gate
+* for 0.33 to 1.17 V, and one LVT NMOS for vcmr
 xmtp0 cp0 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtn0 cn0 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp0_n cp0 lin r0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp0_p cp0 lin_b r0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmln0_n cn0 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmln0_p cn0 lin_b vcmr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln0 cn0 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * input caps, 100 fF, the load each line is settled for
 xcinp0 cp0 ap0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn0 cn0 an0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
@@ -114,8 +114,7 @@ xmtp1 cp1 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29
 xmtn1 cn1 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp1_n cp1 lin r1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp1_p cp1 lin_b r1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmln1_n cn1 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmln1_p cn1 lin_b vcmr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln1 cn1 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcinp1 cp1 ap1 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn1 cn1 an1 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xrsp1 ap1 gp1 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
@@ -143,8 +142,7 @@ xmtp2 cp2 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29
 xmtn2 cn2 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp2_n cp2 lin r2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp2_p cp2 lin_b r2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmln2_n cn2 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmln2_p cn2 lin_b vcmr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln2 cn2 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcinp2 cp2 ap2 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn2 cn2 an2 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xrsp2 ap2 gp2 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
@@ -172,8 +170,7 @@ xmtp3 cp3 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29
 xmtn3 cn3 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp3_n cp3 lin r3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp3_p cp3 lin_b r3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmln3_n cn3 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmln3_p cn3 lin_b vcmr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln3 cn3 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcinp3 cp3 ap3 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn3 cn3 an3 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xrsp3 ap3 gp3 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
@@ -201,8 +198,7 @@ xmtp4 cp4 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29
 xmtn4 cn4 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp4_n cp4 lin r4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp4_p cp4 lin_b r4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmln4_n cn4 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmln4_p cn4 lin_b vcmr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln4 cn4 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcinp4 cp4 ap4 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn4 cn4 an4 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xrsp4 ap4 gp4 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
@@ -230,8 +226,7 @@ xmtp5 cp5 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29
 xmtn5 cn5 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp5_n cp5 lin r5 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp5_p cp5 lin_b r5 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmln5_n cn5 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmln5_p cn5 lin_b vcmr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln5 cn5 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcinp5 cp5 ap5 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn5 cn5 an5 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xrsp5 ap5 gp5 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
@@ -259,8 +254,7 @@ xmtp6 cp6 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29
 xmtn6 cn6 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp6_n cp6 lin r6 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp6_p cp6 lin_b r6 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmln6_n cn6 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmln6_p cn6 lin_b vcmr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln6 cn6 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcinp6 cp6 ap6 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn6 cn6 an6 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xrsp6 ap6 gp6 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
@@ -288,8 +282,7 @@ xmtp7 cp7 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29
 xmtn7 cn7 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp7_n cp7 lin r7 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp7_p cp7 lin_b r7 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmln7_n cn7 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmln7_p cn7 lin_b vcmr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln7 cn7 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcinp7 cp7 ap7 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn7 cn7 an7 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xrsp7 ap7 gp7 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
@@ -317,8 +310,7 @@ xmtp8 cp8 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29
 xmtn8 cn8 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp8_n cp8 lin r8 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp8_p cp8 lin_b r8 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmln8_n cn8 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmln8_p cn8 lin_b vcmr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln8 cn8 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcinp8 cp8 ap8 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn8 cn8 an8 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xrsp8 ap8 gp8 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
@@ -346,8 +338,7 @@ xmtp9 cp9 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29
 xmtn9 cn9 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp9_n cp9 lin r9 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp9_p cp9 lin_b r9 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmln9_n cn9 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmln9_p cn9 lin_b vcmr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln9 cn9 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcinp9 cp9 ap9 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn9 cn9 an9 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xrsp9 ap9 gp9 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
@@ -375,8 +366,7 @@ xmtp10 cp10 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.
 xmtn10 cn10 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp10_n cp10 lin r10 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlp10_p cp10 lin_b r10 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmln10_n cn10 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmln10_p cn10 lin_b vcmr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln10 cn10 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcinp10 cp10 ap10 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn10 cn10 an10 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xrsp10 ap10 gp10 vss sky130_fd_pr__res_high_po w=0.35 l=3.3

@@ -5,7 +5,7 @@
 * tail switch
 xmtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input pair, sized for offset under 6 mV at 3 sigma
+* input pair, 14 um2 each to keep the offset down
 xmin_p sp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1.2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmin_n sn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1.2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 

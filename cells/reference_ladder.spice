@@ -10,174 +10,174 @@
 * Unit resistor is 265 ohm (w=5.73, l=3.4). A parallel group uses m with a matching mult,
 * so its one mismatch draw carries the reduced sigma of the group.
 
-* Main segment is six units in parallel (44 ohm, 3.4 kohm string, 0.3 mA). Eleven lines draw
+* Main segment is eight units in parallel (33 ohm, 2.5 kohm string, 0.4 mA). Eleven lines draw
 * their charge from one region of the ladder at once, and a 20 kohm string leaves
 * several LSB of error 20 ns after a subrange change at ss_cold.
 * main ladder
-xrm0 t0 t1 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm1 t1 t2 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm2 t2 t3 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm3 t3 t4 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm4 t4 t5 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm5 t5 t6 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm6 t6 t7 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm7 t7 t8 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm8 t8 t9 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm9 t9 t10 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm10 t10 t11 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm11 t11 t12 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm12 t12 t13 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm13 t13 t14 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm14 t14 t15 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm15 t15 t16 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm16 t16 t17 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm17 t17 t18 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm18 t18 t19 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm19 t19 t20 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm20 t20 t21 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm21 t21 t22 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm22 t22 t23 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm23 t23 t24 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm24 t24 t25 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm25 t25 t26 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm26 t26 t27 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm27 t27 t28 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm28 t28 t29 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm29 t29 t30 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm30 t30 t31 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm31 t31 t32 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm32 t32 t33 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm33 t33 t34 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm34 t34 t35 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm35 t35 t36 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm36 t36 t37 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm37 t37 t38 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm38 t38 t39 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm39 t39 t40 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm40 t40 t41 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm41 t41 t42 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm42 t42 t43 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm43 t43 t44 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm44 t44 t45 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm45 t45 t46 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm46 t46 t47 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm47 t47 t48 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm48 t48 t49 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm49 t49 t50 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm50 t50 t51 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm51 t51 t52 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm52 t52 t53 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm53 t53 t54 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm54 t54 t55 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm55 t55 t56 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm56 t56 t57 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm57 t57 t58 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm58 t58 t59 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm59 t59 t60 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm60 t60 t61 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm61 t61 t62 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm62 t62 t63 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
-xrm63 t63 t64 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=6 m=6
+xrm0 t0 t1 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm1 t1 t2 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm2 t2 t3 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm3 t3 t4 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm4 t4 t5 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm5 t5 t6 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm6 t6 t7 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm7 t7 t8 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm8 t8 t9 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm9 t9 t10 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm10 t10 t11 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm11 t11 t12 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm12 t12 t13 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm13 t13 t14 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm14 t14 t15 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm15 t15 t16 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm16 t16 t17 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm17 t17 t18 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm18 t18 t19 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm19 t19 t20 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm20 t20 t21 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm21 t21 t22 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm22 t22 t23 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm23 t23 t24 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm24 t24 t25 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm25 t25 t26 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm26 t26 t27 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm27 t27 t28 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm28 t28 t29 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm29 t29 t30 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm30 t30 t31 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm31 t31 t32 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm32 t32 t33 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm33 t33 t34 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm34 t34 t35 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm35 t35 t36 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm36 t36 t37 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm37 t37 t38 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm38 t38 t39 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm39 t39 t40 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm40 t40 t41 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm41 t41 t42 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm42 t42 t43 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm43 t43 t44 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm44 t44 t45 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm45 t45 t46 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm46 t46 t47 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm47 t47 t48 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm48 t48 t49 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm49 t49 t50 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm50 t50 t51 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm51 t51 t52 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm52 t52 t53 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm53 t53 t54 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm54 t54 t55 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm55 t55 t56 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm56 t56 t57 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm57 t57 t58 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm58 t58 t59 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm59 t59 t60 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm60 t60 t61 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm61 t61 t62 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm62 t62 t63 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
+xrm63 t63 t64 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=8 m=8
 
 * top gain string
-* Two groups of three units (four main segments) are fixed. Graded segments follow,
+* Two groups of four units (four main segments) are fixed. Graded segments follow,
 * in main segments:
 * 2/7 for steps 1-5, 1/6+1/7 for 6-10, 1/3 for 11-15, so each step moves T63-T1 by
 * 0.5 LSB within 5% over the whole code range.
-xgtfixed0 t64 gtf vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=3 m=3
-xgtfixed1 gtf gt0 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=3 m=3
-xrgt1a gt0 rgt1m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgt1b rgt1m gt1 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgt2a gt1 rgt2m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgt2b rgt2m gt2 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgt3a gt2 rgt3m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgt3b rgt3m gt3 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgt4a gt3 rgt4m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgt4b rgt4m gt4 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgt5a gt4 rgt5m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgt5b rgt5m gt5 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgt6a gt5 rgt6m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=36 m=36
-xrgt6b rgt6m gt6 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgt7a gt6 rgt7m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=36 m=36
-xrgt7b rgt7m gt7 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgt8a gt7 rgt8m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=36 m=36
-xrgt8b rgt8m gt8 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgt9a gt8 rgt9m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=36 m=36
-xrgt9b rgt9m gt9 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgt10a gt9 rgt10m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=36 m=36
-xrgt10b rgt10m gt10 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgt11 gt10 gt11 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=18 m=18
-xrgt12 gt11 gt12 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=18 m=18
-xrgt13 gt12 gt13 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=18 m=18
-xrgt14 gt13 gt14 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=18 m=18
-xrgt15 gt14 gt15 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=18 m=18
+xgtfixed0 t64 gtf vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=4 m=4
+xgtfixed1 gtf gt0 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=4 m=4
+xrgt1a gt0 rgt1m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgt1b rgt1m gt1 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgt2a gt1 rgt2m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgt2b rgt2m gt2 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgt3a gt2 rgt3m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgt3b rgt3m gt3 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgt4a gt3 rgt4m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgt4b rgt4m gt4 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgt5a gt4 rgt5m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgt5b rgt5m gt5 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgt6a gt5 rgt6m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=48 m=48
+xrgt6b rgt6m gt6 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgt7a gt6 rgt7m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=48 m=48
+xrgt7b rgt7m gt7 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgt8a gt7 rgt8m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=48 m=48
+xrgt8b rgt8m gt8 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgt9a gt8 rgt9m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=48 m=48
+xrgt9b rgt9m gt9 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgt10a gt9 rgt10m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=48 m=48
+xrgt10b rgt10m gt10 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgt11 gt10 gt11 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=24 m=24
+xrgt12 gt11 gt12 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=24 m=24
+xrgt13 gt12 gt13 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=24 m=24
+xrgt14 gt13 gt14 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=24 m=24
+xrgt15 gt14 gt15 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=24 m=24
 
 * bottom gain string
-xgbfixed0 t0 gbf vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=3 m=3
-xgbfixed1 gbf gb0 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=3 m=3
-xrgb1a gb0 rgb1m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgb1b rgb1m gb1 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgb2a gb1 rgb2m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgb2b rgb2m gb2 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgb3a gb2 rgb3m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgb3b rgb3m gb3 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgb4a gb3 rgb4m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgb4b rgb4m gb4 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgb5a gb4 rgb5m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgb5b rgb5m gb5 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgb6a gb5 rgb6m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=36 m=36
-xrgb6b rgb6m gb6 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgb7a gb6 rgb7m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=36 m=36
-xrgb7b rgb7m gb7 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgb8a gb7 rgb8m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=36 m=36
-xrgb8b rgb8m gb8 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgb9a gb8 rgb9m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=36 m=36
-xrgb9b rgb9m gb9 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgb10a gb9 rgb10m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=36 m=36
-xrgb10b rgb10m gb10 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=42 m=42
-xrgb11 gb10 gb11 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=18 m=18
-xrgb12 gb11 gb12 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=18 m=18
-xrgb13 gb12 gb13 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=18 m=18
-xrgb14 gb13 gb14 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=18 m=18
-xrgb15 gb14 gb15 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=18 m=18
+xgbfixed0 t0 gbf vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=4 m=4
+xgbfixed1 gbf gb0 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=4 m=4
+xrgb1a gb0 rgb1m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgb1b rgb1m gb1 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgb2a gb1 rgb2m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgb2b rgb2m gb2 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgb3a gb2 rgb3m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgb3b rgb3m gb3 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgb4a gb3 rgb4m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgb4b rgb4m gb4 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgb5a gb4 rgb5m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgb5b rgb5m gb5 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgb6a gb5 rgb6m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=48 m=48
+xrgb6b rgb6m gb6 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgb7a gb6 rgb7m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=48 m=48
+xrgb7b rgb7m gb7 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgb8a gb7 rgb8m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=48 m=48
+xrgb8b rgb8m gb8 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgb9a gb8 rgb9m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=48 m=48
+xrgb9b rgb9m gb9 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgb10a gb9 rgb10m vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=48 m=48
+xrgb10b rgb10m gb10 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=56 m=56
+xrgb11 gb10 gb11 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=24 m=24
+xrgb12 gb11 gb12 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=24 m=24
+xrgb13 gb12 gb13 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=24 m=24
+xrgb14 gb13 gb14 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=24 m=24
+xrgb15 gb14 gb15 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=24 m=24
 
 * gain switches
-* Each switch stays under 0.1% of the string at every corner. PMOS 3150 um is about
-* 3.3 ohm at ss_cold, NMOS 400 um about 2.5 ohm at ff_hot.
+* Each switch stays under 0.1% of the string at every corner. PMOS 4200 um is about
+* 2.5 ohm at ss_cold, NMOS 540 um about 1.9 ohm at ff_hot.
 * The common node of each group is REFP or REFN, so the large drain capacitance sits on
 * the reference and not on a ladder node.
-xpg0 gt15 gsb0 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
-xng0 gb15 gs0 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
-xpg1 gt14 gsb1 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
-xng1 gb14 gs1 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
-xpg2 gt13 gsb2 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
-xng2 gb13 gs2 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
-xpg3 gt12 gsb3 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
-xng3 gb12 gs3 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
-xpg4 gt11 gsb4 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
-xng4 gb11 gs4 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
-xpg5 gt10 gsb5 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
-xng5 gb10 gs5 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
-xpg6 gt9 gsb6 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
-xng6 gb9 gs6 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
-xpg7 gt8 gsb7 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
-xng7 gb8 gs7 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
-xpg8 gt7 gsb8 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
-xng8 gb7 gs8 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
-xpg9 gt6 gsb9 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
-xng9 gb6 gs9 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
-xpg10 gt5 gsb10 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
-xng10 gb5 gs10 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
-xpg11 gt4 gsb11 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
-xng11 gb4 gs11 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
-xpg12 gt3 gsb12 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
-xng12 gb3 gs12 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
-xpg13 gt2 gsb13 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
-xng13 gb2 gs13 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
-xpg14 gt1 gsb14 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
-xng14 gb1 gs14 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
-xpg15 gt0 gsb15 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=210
-xng15 gb0 gs15 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
+xpg0 gt15 gsb0 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
+xng0 gb15 gs0 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
+xpg1 gt14 gsb1 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
+xng1 gb14 gs1 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
+xpg2 gt13 gsb2 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
+xng2 gb13 gs2 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
+xpg3 gt12 gsb3 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
+xng3 gb12 gs3 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
+xpg4 gt11 gsb4 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
+xng4 gb11 gs4 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
+xpg5 gt10 gsb5 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
+xng5 gb10 gs5 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
+xpg6 gt9 gsb6 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
+xng6 gb9 gs6 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
+xpg7 gt8 gsb7 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
+xng7 gb8 gs7 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
+xpg8 gt7 gsb8 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
+xng8 gb7 gs8 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
+xpg9 gt6 gsb9 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
+xng9 gb6 gs9 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
+xpg10 gt5 gsb10 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
+xng10 gb5 gs10 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
+xpg11 gt4 gsb11 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
+xng11 gb4 gs11 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
+xpg12 gt3 gsb12 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
+xng12 gb3 gs12 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
+xpg13 gt2 gsb13 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
+xng13 gb2 gs13 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
+xpg14 gt1 gsb14 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
+xng14 gb1 gs14 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
+xpg15 gt0 gsb15 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
+xng15 gb0 gs15 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
 
 * Offset trim moves VCMR instead of the ladder. Every threshold is V(tap) - VCMR, so the
 * effect is the same, and no offset switch carries the ladder current. The divider is
@@ -253,7 +253,7 @@ xno12 vcmr os12 v3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd
 xno13 vcmr os13 v2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xno14 vcmr os14 v1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xno15 vcmr os15 v0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* common-mode decoupling, 20 pF
+* common-mode decoupling against the kick of the comparator minus caps, 20 pF
 xcvcmr vcmr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 
 * tap wiring to the matrix and coarse comparators

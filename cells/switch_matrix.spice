@@ -9,8 +9,8 @@
 * A PMOS alone below 1.09 V slews too slowly at ss_cold, because its gate drive is
 * only the tap voltage.
 * NMOS p-wells (deep n-well) sit on t16 and PMOS n-wells on t48. This keeps the body
-* effect small at ss_cold, and no line goes more than 0.21 V past either tap, so no
-* junction turns on.
+* effect small at ss_cold, and no line goes more than about 0.2 V past either tap, so
+* no junction turns on.
 * Widths keep every switch under about 10 kohm at ss_cold, worst in the TG range near 0.9 V.
 
 * subrange 0

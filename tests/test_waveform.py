@@ -41,9 +41,16 @@ def test_value_at_interpolates_and_refuses_outside():
         waveform.value_at([0, 2], [0, 4], 3)
 
 
-def test_logic_at_refuses_an_undecided_level():
+def test_logic_at_takes_half_the_supply():
     time = [0, 1]
     assert waveform.logic_at(time, [1.7, 1.7], 0.5, 1.8) == 1
     assert waveform.logic_at(time, [0.1, 0.1], 0.5, 1.8) == 0
-    with pytest.raises(waveform.WaveformError):
-        waveform.logic_at(time, [0.9, 0.9], 0.5, 1.8)
+    assert waveform.logic_at(time, [0.95, 0.95], 0.5, 1.8) == 1
+    assert waveform.logic_at(time, [0.85, 0.85], 0.5, 1.8) == 0
+
+
+def test_undecided_marks_the_middle_band():
+    time = [0, 1]
+    assert waveform.undecided(time, [0.9, 0.9], 0.5, 1.8)
+    assert not waveform.undecided(time, [1.7, 1.7], 0.5, 1.8)
+    assert not waveform.undecided(time, [0.1, 0.1], 0.5, 1.8)

@@ -16,6 +16,7 @@ WARMUP = 1
 TRIM_VDD, TRIM_TEMP = 1.8, 27.0
 
 DECK = """* core bench
+.option noinit
 .include {header}
 .include {cells}
 .include {root}/cells/twostep_core.spice
@@ -53,8 +54,9 @@ class Core:
         with open(self.deck, "w") as handle:
             handle.write(DECK.format(header=header, cells=cells, root=root, vdd="{vdd}",
                                      delay=FIRST_EDGE * 1e9 - 0.05, trim_sources=sources, loads=loads))
-        self.mosfets = netlist.mosfet_count(
-            [open(cells).read(), open(os.path.join(root, "cells", "twostep_core.spice")).read()], "twostep_core")
+        texts = [open(cells).read(), open(os.path.join(root, "cells", "twostep_core.spice")).read()]
+        self.mosfets = netlist.mosfet_count(texts, "twostep_core", multipliers=False)
+        self.devices = netlist.mosfet_count(texts, "twostep_core")
         self.log = open(os.path.join(folder, "core.log"), "w")
         self.spice = session.Session(self.deck, self.log)
         self.vdd = None
@@ -155,7 +157,7 @@ def main(argv):
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
     core = Core(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.getcwd())
-    print(f"core: {core.mosfets} MOSFETs; corner {os.environ.get('SIGNOFF_CORNER')}, {vdd} V, {temperature} C")
+    print(f"core: {core.mosfets} MOSFET instances ({core.devices} counting multipliers); corner {os.environ.get('SIGNOFF_CORNER')}, {vdd} V, {temperature} C")
     try:
         if argv[1] == "ramp":
             ramp(core, vdd, temperature)

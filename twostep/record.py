@@ -24,6 +24,11 @@ def encoder_reads(path):
     for edge in edges:
         def bits(names):
             return [waveform.logic_at(time, columns[name], edge, supply) for name in names]
+
+        unsure = [name for name in COARSE + FINE_A + FINE_B + ["p"]
+                  if waveform.undecided(time, columns[name], edge, supply)]
+        if unsure:
+            print(f"note: undecided level at {edge * 1e9:.2f} ns on {' '.join(unsure)}")
         reads.append({
             "coarse": bits(COARSE),
             "p": waveform.logic_at(time, columns["p"], edge, supply),

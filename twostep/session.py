@@ -1,9 +1,11 @@
 """An ngspice process driven command by command through a pipe."""
 
 import os
+import re
 import subprocess
 
 MARKER = "@@ready@@"
+ERROR = re.compile(r"^\s*Error\b|\bfailed!", re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
@@ -33,7 +35,7 @@ class Session:
         output = "".join(lines)
         self.log.write(f"> {text}\n{output}")
         self.log.flush()
-        if not errors_allowed and ("Error" in output or "error:" in output or "failed" in output):
+        if not errors_allowed and ERROR.search(output):
             raise SimulationError(f"ngspice reported an error during: {text}\n{output}")
         return output
 

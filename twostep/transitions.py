@@ -1,7 +1,7 @@
 """First and last transitions by refining grids of DC levels."""
 
-FIRST_RANGE = (-35.0, -27.0)
-LAST_RANGE = (27.0, 35.0)
+FIRST_RANGE = (-34.0, -28.0)
+LAST_RANGE = (28.0, 34.0)
 
 
 def bracket(levels, codes, target):
@@ -28,15 +28,20 @@ def grid(low, high, count):
     return [low + step * index for index in range(count)]
 
 
-def find(convert, rounds=((9, 1.0), (9, 0.125))):
+def find(convert, rounds=(7, 9), margin=0.5):
     """T1 and T63 in LSB.
 
     convert(levels) returns the code of each level. Every round converts a
     grid for each transition at once, interleaved so that the subrange
     changes every sample, and keeps the bracket around each transition.
+    A later round widens the bracket by `margin` on each side, because the
+    two fine arrays decide a level near a transition differently.
     """
     first, last = FIRST_RANGE, LAST_RANGE
-    for count, _ in rounds:
+    for round_index, count in enumerate(rounds):
+        if round_index:
+            first = (first[0] - margin, first[1] + margin)
+            last = (last[0] - margin, last[1] + margin)
         first_levels = grid(first[0], first[1], count)
         last_levels = grid(last[0], last[1], count)
         levels = [level for pair in zip(first_levels, last_levels) for level in pair]

@@ -69,8 +69,10 @@ def value_at(time, values, when):
 
 
 def logic_at(time, values, when, supply):
-    """Logic level at `when`; a level between 30% and 70% of supply is an error."""
-    level = value_at(time, values, when)
-    if 0.3 * supply < level < 0.7 * supply:
-        raise WaveformError(f"undecided logic level {level:.3f} V at {when:g} s")
-    return 1 if level >= 0.5 * supply else 0
+    """Logic level at `when`, taken at half the supply as a gate would."""
+    return 1 if value_at(time, values, when) >= 0.5 * supply else 0
+
+
+def undecided(time, values, when, supply):
+    """True where the level lies between 30% and 70% of the supply."""
+    return 0.3 * supply < value_at(time, values, when) < 0.7 * supply
