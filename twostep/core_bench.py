@@ -59,6 +59,8 @@ class Core:
         self.devices = netlist.mosfet_count(texts, "twostep_core")
         self.log = open(os.path.join(folder, "core.log"), "w")
         self.spice = session.Session(self.deck, self.log)
+        self.vectors = " ".join(f"v({name})" for name in record.VECTORS)
+        self.spice.command(f"save {self.vectors}")
         self.vdd = None
         self.trim_codes = (0, 0)
         self.cycles = 0
@@ -97,8 +99,9 @@ class Core:
         stop = FIRST_EDGE + cycles * PERIOD + 13.5e-9
         self.spice.command(f"tran 0.1n {stop:.4e} 0 0.5n")
         path = os.path.join(self.folder, "core.txt")
-        vectors = " ".join(f"v({name})" for name in record.VECTORS)
-        self.spice.command(f"wrdata {path} {vectors}")
+        self.spice.command(f"wrdata {path} {self.vectors}")
+        # Drop the plot, because every transient keeps its own and a ramp holds several
+        self.spice.command("destroy all")
         self.cycles += cycles
         self.cpu_seconds = self.spice.cpu_seconds()
         reads, _ = record.encoder_reads(path)

@@ -31,3 +31,45 @@ Each entry gives what failed, its cause and the fix. Figures come from the schem
 **A 34.5 um decoupling plate exceeded the 30 um MIM limit** of the kit's Magic generator. Fix: two plates of 24.4 um.
 
 **An operating point taken in hold left the top plates floating** in the settling testbench and kicked vb by 0.4 V. Fix: the testbench starts inside a track phase and runs one warm-up cycle.
+
+## Reference ladder, trim and switch matrix
+
+**A 20 kohm string could not settle the lines.** line_settle was 4.3 LSB at ss_cold, because the eleven lines of one array draw their charge from the same region of the ladder, which recovers with about 5 kohm times 2 pF. Strings of 5.3 and 3.4 kohm gave about 0.2 and 0.089 LSB. Fix: each main segment is eight unit resistors in parallel, a 2.5 kohm string at 0.4 mA. The error is now 0.031 LSB at ss_cold.
+
+**PMOS-only switches on taps at 0.96 to 1.09 V slewed for about 15 ns at ss_cold.** Their gate drive is only the tap voltage against a threshold near 0.75 V. Fix: transmission gates up to t57, a lone PMOS only from t58.
+
+**Matrix switch bodies on the rails were too weak.** A transmission gate near 0.9 V is about 390 kohm um at ss_cold. Fix: the NMOS p-wells sit on t16 and the PMOS n-wells on t48, which brings it to 55 to 80 kohm um. No line swings more than about 0.2 V past either bias tap, so no junction turns on.
+
+**Trim switches at 0.1% of the string loaded the ladder ends with 20 to 34 pF.** That left a 10 to 14 ns tail and 0.5 to 0.7 LSB of line error. Fix: the gain switches have REFP and REFN as their common node, and the offset trim moved to taps of the VCMR divider, so only two switches remain in the string and none of them loads a ladder tap.
+
+**The NMOS gain switch reached 0.1001% of the string at ff_hot,** where its resistance rises with temperature while the low-corner resistors shrink the string. Fix: widened to 540 um, now 0.082%.
+
+**The unit resistor came out at 212 ohm, not 262.** The kit model has one 59 ohm head, not two. Fix: l = 3.4 um, which gives 265 ohm.
+
+## Fine array, latch and coarse comparator
+
+**Runs stopped with "timestep too small"** at pulse breakpoints when the fine_offset transient used a 20 ps step. Fix: a 100 ps step.
+
+**A bias of two stacked diodes came out at 1.3 to 1.6 V,** because the body effect adds up. Fix: one LVT copy of a pair device over a res_high_po foot at 20 uA.
+
+**Latch kicks pulled the shared input bias down by 150 mV.** Fix: the latch side has its own node, vlatch, set low (about 0.6 V) and held by NMOS switches.
+
+**The plain resistive pair gave a gain of 4.5 and a gain change of 14 to 41%** across the common-mode step. Fix: LVT cascodes with their gates at VDD, PMOS current sources carrying 15 of the 20 uA of each side, and 50 kohm loads.
+
+**The latch reset kick right after the coupling-cap reset opened gave 0.3 to 0.5 LSB.** Holding the reset until lin rose captured the line transient instead, and precharging the latch tail made 0.8 V kicks. Fix: the fine latch strobe now ends about 2 ns after the falling edge, the latch input common mode is low, and the coupling-cap reset is held until trkh falls.
+
+**The transmission-gate dead zone near 0.9 V at ss_cold** (about 300 kohm) gave 3.5 LSB errors. Fix: bootstrapped NMOS switches for the held nodes, the tap and VCMR.
+
+**The always-on PMOS straight reset switches turned off at 0.9 V at ss_cold.** Fix: poly resistors matched to the cross switches, with the cross and bias PMOS widened to 3 um.
+
+**At ss_cold with high resistors, the preamp bias rose and squeezed the pair at +33 LSB** (0.35 LSB). Fix: a shorter foot resistor (52 um).
+
+**The coarse comparator had a 0.45 LSB systematic offset at ff_hot,** because the injected charge split unequally between the bootstrapped tap side and the VCMR transmission gate. Fix: the VCMR side is bootstrapped too (at most 0.22 LSB).
+
+**A first double-injection loop-gain measurement gave a non-physical phase.** Fix: an L/C break that drives a copy of the gate load.
+
+## Whole converter
+
+**The trim search stopped on a warning.** The first ramp run treated ngspice's "Dynamic gmin stepping failed", a warning after which true gmin stepping succeeds, as an error. Fix: the session matches only lines that start with "Error" or end a failed measure.
+
+**A mismatch draw gave a transition outside its bracket.** Near T1 the two fine arrays decide a level differently, so the second, finer round of the search found no level that reached the code. Fix: the second round widens the first round's bracket by 0.5 LSB on each side.
