@@ -21,9 +21,46 @@ Every circuit is a hand-written ngspice subcircuit on the PDK's devices, one blo
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet), from the runs named in the last column. "signoff run" is the whole sign-off run of `signoff/twostep.toml` that CI makes; `make convert` runs the convert bench alone at tt.
+Every figure below comes from one whole run of `make test` (the sign-off run of `signoff/twostep.toml` that CI makes) on the schematic, since no block is drawn yet. Where a row has mismatch draws, the worst draw is given.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corners | Status |
+|---|---|---|---|---|
+| function_tt | at most 1 LSB | 1 LSB (every code one low) | tt | met |
+| function | at most 1 LSB | 1, 5, 1 LSB | tt, ss_cold, ff_hot | unmet at ss_cold |
+| missing_codes | 0 | 0, 2, 0 | tt, ss_cold, ff_hot | unmet at ss_cold |
+| monotonic | 0 down steps | 0, 10, 0 | tt, ss_cold, ff_hot | unmet at ss_cold |
+| overrange | at most 1 LSB | 1 in both draws at tt and ff_hot; 2 in one draw at ss_cold, the other timed out | 3 corners, 2 draws each | unmet at ss_cold |
+| sndr | at least 34 dB | 37.49 dB | tt | met |
+| fine_offset | at most 0.3 LSB | 0.072, 0.176, 0.074 LSB (worst draw) | 5 draws at each corner | met |
+| gain_error | within 1 LSB | -2.75 LSB at tt, 1.62 V, -40 C; +1.25 LSB at ss, 85 C; two runs gave no value | every process at 1.62/1.98 V and -40/85 C | unmet |
+| offset_error | within 1 LSB | at most 0.5 LSB at the ten measured points; two runs gave no value | as above | unmet |
+| power | at most 11 mW | 5.91 mW | tt | met |
+| autozero_stability | at least 60 deg | 79.7, 81.4, 78.8 deg (the VB loop is the worst) | tt, ss_cold, ff_hot | met |
+| bias_startup | at most 500 ns | 0, 197, 0 ns | tt, ss_cold, ff_hot | met |
+| model_match, model_sndr_19m | | not measured | | not built |
+| logic_bench, logic_reset, flow_* | | not measured | | not built |
+
+The project's own rows, from the same run:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| clock_edge_separation | at least 0.1 ns | 0.162 | 0.158 | 0.142 |
+| encoder_hold | at least 1 ns | 2.48 | 3.53 | 2.00 |
+| coarse_load_delay | at most 1.5 ns | 0.91 | 1.45 | 0.66 |
+| th_settle | at most 1.6 mV | 0.099 | 0.381 | 0.103 |
+| front_end_gain | 0.815 to 0.865 | 0.840 | 0.842 | 0.836 |
+| follower_common_mode | at most 30 mV | 7.2 | 12.4 | 7.4 |
+| bias_loop_gain | at most 0.9 | 0.596 | 0.588 | 0.606 |
+| trim_offset_step_min / max | 0.45 to 0.55 LSB | 0.500 / 0.500 | 0.500 / 0.501 | 0.500 / 0.500 |
+| trim_gain_step_min / max | 0.45 to 0.55 LSB | 0.478 / 0.514 | 0.478 / 0.514 | 0.478 / 0.514 |
+| trim_offset_range, trim_gain_range | at least 7 LSB | 7.50, 7.45 | 7.51, 7.45 | 7.50, 7.45 |
+| trim_switch_ratio | at most 0.1% | 0.070 | 0.080 | 0.082 |
+| line_settle | at most 0.1 LSB | 0.0017 | 0.031 | 0.0002 |
+| coarse_decisions | 0 | 0 | 0 | 0 |
+
+bias_startup counts from the end of the 1 us supply ramp, when the supply has reached its final value. Every figure above is from the schematic, with estimated wire loads.
+
+The code error at tt comes from VCMR, which is not fixed yet: the comparators' bootstrapped switches draw charge from VCMR every cycle, and VCMR, a divider tap behind a switch, moves with that load. With VCMR forced from a stiff source in a copy of the convert bench at tt, every code but the first came out right (`doc/failures.md`). The same loading is the suspected cause of the ss_cold failures and of the trim drift.
 
 Rows that are not met yet, and every part that is not built, stand in `signoff/pending` with their reasons. The encoder, the real-number model, the flow script and the drawn fine array are not built yet, so the rows model_match, logic_bench, logic_reset and flow_* are not measured.
 
@@ -77,7 +114,9 @@ The fine latch strobes end about 2 ns after the falling edge instead of at the n
 
 ## Simulation cost
 
-SIMULATION_COST
+The core has 2,119 MOSFET instances (7,670 devices counting multipliers), against a budget of 1,500. It is over by 619 instances, about 41%. The largest shares are the two fine arrays (460), the 29 latches (435), the seven coarse comparators (273), the two static trim decoders (272), the clock generator (228) and the coarse register with its decode (178).
+
+The ramp bench's log at tt reports 10.8 s of ngspice CPU a clock cycle on one thread (1,832 s for 169 cycles), against a budget of 3 s, with KLU and a 0.5 ns maximum step. Expanding the netlist costs another 110 s or so in the first transient of each run. The whole `make test` run took about 87 minutes on 8 cores, against a budget of 30 minutes. Its nine ramp runs (about 31 to 60 minutes each) and twelve trim runs (about 14 to 40 minutes each) take most of it. One ss_cold ramp run with mismatch reached the bench's 60-minute limit, and one trim run at ss, 1.98 V, -40 C reached its 40-minute limit. At tt, 1.98 V, -40 C the trim bench found T63 below its search range, so that run gave no value either.
 
 ## Further documents
 

@@ -73,3 +73,7 @@ Each entry gives what failed, its cause and the fix. Figures come from the schem
 **The trim search stopped on a warning.** The first ramp run treated ngspice's "Dynamic gmin stepping failed", a warning after which true gmin stepping succeeds, as an error. Fix: the session matches only lines that start with "Error" or end a failed measure.
 
 **A mismatch draw gave a transition outside its bracket.** Near T1 the two fine arrays decide a level differently, so the second, finer round of the search found no level that reached the code. Fix: the second round widens the first round's bracket by 0.5 LSB on each side.
+
+**Every code was one low at tt, and codes were off by up to 5 LSB at ss_cold.** The whole converter gave no error at tt with the first versions of the comparators. After their switches on VCMR were bootstrapped, every threshold moved up by about one LSB at tt. With VCMR forced from a 50 ohm source in a copy of the convert bench at tt, every code but the first (one low) came out right. Cause at tt: a bootstrapped switch draws charge from its input node every cycle, and VCMR comes from a tap of a divider through a switch, so the comparators' charge moves it. At ss_cold the convert bench fails with both the earlier comparators (which had the transmission-gate dead zone described above) and the present ones, and the same VCMR loading is the suspected cause there. This is not fixed yet. The fix is a VCMR that holds under this load (a buffer, or LVT switches on VCMR in place of the bootstrapped ones), checked against the ss_cold convert run. The rows function (at ss_cold), missing_codes, monotonic, overrange, gain_error and offset_error stand in the pending list for this.
+
+**Ramp runs were killed for lack of memory.** Four of the nine ramp runs of a whole sign-off run ended with signal 9. The core bench's ngspice session saved every node and kept the plot of every transient, so each process grew past 3 GB and the kernel killed the largest. Fix: the session saves only the vectors that the encoder reads and destroys each plot after it is written out.
