@@ -60,7 +60,7 @@ The project's own rows, from the same run:
 
 bias_startup counts from the end of the 1 us supply ramp, when the supply has reached its final value. Every figure above is from the schematic, with estimated wire loads.
 
-The code error at tt comes from VCMR, which is not fixed yet: the comparators' bootstrapped switches draw charge from VCMR every cycle, and VCMR, a divider tap behind a switch, moves with that load. With VCMR forced from a stiff source in a copy of the convert bench at tt, every code but the first came out right (`doc/failures.md`). The same loading is the suspected cause of the ss_cold failures and of the trim drift.
+Two faults are open (`doc/failures.md`). The code error of one LSB at tt comes from VCMR: the comparators' bootstrapped switches draw charge from VCMR every cycle, and VCMR, a divider tap behind a switch, moves with that load. With VCMR forced from a stiff source in a copy of the convert bench at tt, every code but the first came out right. At ss_cold the fine codes go wrong far from mid-scale, by up to 5 LSB, and forcing VCMR does not cure it there, so its cause is not found yet. The trim drift has not been analysed beyond these two.
 
 Rows that are not met yet, and every part that is not built, stand in `signoff/pending` with their reasons. The encoder, the real-number model, the flow script and the drawn fine array are not built yet, so the rows model_match, logic_bench, logic_reset and flow_* are not measured.
 

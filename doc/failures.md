@@ -74,6 +74,17 @@ Each entry gives what failed, its cause and the fix. Figures come from the schem
 
 **A mismatch draw gave a transition outside its bracket.** Near T1 the two fine arrays decide a level differently, so the second, finer round of the search found no level that reached the code. Fix: the second round widens the first round's bracket by 0.5 LSB on each side.
 
-**Every code was one low at tt, and codes were off by up to 5 LSB at ss_cold.** The whole converter gave no error at tt with the first versions of the comparators. After their switches on VCMR were bootstrapped, every threshold moved up by about one LSB at tt. With VCMR forced from a 50 ohm source in a copy of the convert bench at tt, every code but the first (one low) came out right. Cause at tt: a bootstrapped switch draws charge from its input node every cycle, and VCMR comes from a tap of a divider through a switch, so the comparators' charge moves it. At ss_cold the convert bench fails with both the earlier comparators (which had the transmission-gate dead zone described above) and the present ones, and the same VCMR loading is the suspected cause there. This is not fixed yet. The fix is a VCMR that holds under this load (a buffer, or LVT switches on VCMR in place of the bootstrapped ones), checked against the ss_cold convert run. The rows function (at ss_cold), missing_codes, monotonic, overrange, gain_error and offset_error stand in the pending list for this.
+**Every code was one low at tt.** The whole converter gave no error at tt with the first versions of the comparators. After their switches on VCMR were bootstrapped, every threshold moved up by about one LSB. With VCMR forced from a 50 ohm source in a copy of the convert bench, every code but the first (one low) came out right. Cause: a bootstrapped switch draws charge from its input node every cycle, and VCMR comes from a tap of a divider through a switch, so the comparators' charge moves it. This is not fixed yet. The fix is a VCMR that holds under this load (a buffer, or LVT switches on VCMR in place of the bootstrapped ones). function_tt still holds at 1 LSB.
+
+**Codes are off by up to 5 LSB at ss_cold.** The coarse decisions are right, but the fine codes go wrong far from mid-scale, to -2 (no fine comparator fired) or to 8 and 9, in both arrays. Codes 30 to 33 are right. The convert bench fails the same way with the earlier comparators (which had the transmission-gate dead zone described above) and with the present ones, and also with VCMR forced from a 50 ohm source, so the VCMR loading is not its cause. The cause is not found yet. The block testbenches, which pass at ss_cold, drive the fine array from ideal sources with lines and input at the same level, so the next run to make is the fine array with its lines far from the held input at ss_cold. The rows function (at ss_cold), missing_codes, monotonic and overrange stand in the pending list for this, and gain_error and offset_error until their drift is analysed.
 
 **Ramp runs were killed for lack of memory.** Four of the nine ramp runs of a whole sign-off run ended with signal 9. The core bench's ngspice session saved every node and kept the plot of every transient, so each process grew past 3 GB and the kernel killed the largest. Fix: the session saves only the vectors that the encoder reads and destroys each plot after it is written out.
+
+## Open budget misses
+
+These miss a budget of the plan, not a row of the specification, and are not fixed yet. They come from block runs of the fine_offset testbench and of latch offset decks on the schematic.
+
+- The fine preamplifier gain is 5.97 to 6.60 at ff_hot (budget: at least 8), and 7.88 in one tt draw.
+- The gain change across the common-mode step reaches 15.4% in one ss_cold draw (budget: 5%). The fine_offset row still holds, at 0.176 LSB worst.
+- The latch offset is 6.7 mV at 3 sigma at tt at a 0.6 V input common mode, from 20 instances of one draw (budget: 6 mV), and about 14 mV near the coarse common mode of 1.1 V. The ss_cold and ff_hot corners were not run.
+- The fine arrays draw 0.98 mA together (budget: 0.88 mA), and the source followers 1.15 mA (budget: 1.05 mA). The total power, 5.91 mW, is within the specification's 11 mW.
