@@ -1,9 +1,4 @@
-"""Trim search and ramp on the whole core, inside one ngspice process.
-
-Run by signoff as a command bench: `python3 -m twostep.core_bench ramp`
-or `... trim`. It writes its deck into $SIGNOFF_DIR, trims at 27 C and
-1.8 V, then measures at the corner's own supply and temperature.
-"""
+"""Trim search and ramp on the whole core."""
 
 import os
 import sys
@@ -154,6 +149,7 @@ def measure_trim(core, vdd, temperature):
 
 
 def main(argv):
+    # Trim at 27 C and 1.8 V, then measure at the corner's own supply and temperature
     if len(argv) != 2 or argv[1] not in ("ramp", "trim"):
         raise SystemExit("usage: python3 -m twostep.core_bench ramp|trim")
     folder = os.environ["SIGNOFF_DIR"]
