@@ -34,7 +34,6 @@ xcore inp inn refp refn clk gain0 gain1 gain2 gain3 offset0 offset1 offset2 offs
 .end
 """
 
-OUTPUTS = record.COARSE + record.FINE_A + record.FINE_B + ["p"]
 TRIM_PINS = [f"gain{bit}" for bit in range(4)] + [f"offset{bit}" for bit in range(4)]
 
 
@@ -45,7 +44,7 @@ class Core:
         self.folder = folder
         self.deck = os.path.join(folder, "core.sp")
         sources = "\n".join(f"v{pin} {pin} 0 0" for pin in TRIM_PINS)
-        loads = "\n".join(f"cload_{name} {name} 0 5f" for name in OUTPUTS)
+        loads = "\n".join(f"cload_{name} {name} 0 5f" for name in record.OUTPUTS)
         with open(self.deck, "w") as handle:
             handle.write(DECK.format(header=header, cells=cells, root=root, vdd="{vdd}",
                                      delay=FIRST_EDGE * 1e9 - 0.05, trim_sources=sources, loads=loads))

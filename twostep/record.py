@@ -5,6 +5,7 @@ from . import waveform
 COARSE = [f"c{index}" for index in range(1, 8)]
 FINE_A = [f"fa{index}" for index in range(11)]
 FINE_B = [f"fb{index}" for index in range(11)]
+OUTPUTS = COARSE + FINE_A + FINE_B + ["p"]
 VECTORS = ["clk", "p"] + COARSE + FINE_A + FINE_B + ["inp_source", "inn_source"]
 
 
@@ -25,8 +26,7 @@ def encoder_reads(path):
         def bits(names):
             return [waveform.logic_at(time, columns[name], edge, supply) for name in names]
 
-        unsure = [name for name in COARSE + FINE_A + FINE_B + ["p"]
-                  if waveform.undecided(time, columns[name], edge, supply)]
+        unsure = [name for name in OUTPUTS if waveform.undecided(time, columns[name], edge, supply)]
         if unsure:
             print(f"note: undecided level at {edge * 1e9:.2f} ns on {' '.join(unsure)}")
         reads.append({
