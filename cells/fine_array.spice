@@ -2,11 +2,12 @@
 
 .subckt fine_array vhp vhn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 vcmr op0 op1 op2 op3 op4 op5 op6 op7 op8 op9 op10 on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 crst az trkh lin nbias vdd vss
 
-* make control complements, sized for 44, 4 and 11 switch gates
+* make control complements, sized for 44 switch gates, the boost and hold gates, and 11
+* switch gates
 xminv_az_n az_b az vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xminv_az_p az_b az vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xminv_trkh_n trkh_b trkh vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xminv_trkh_p trkh_b trkh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xminv_trkh_n trkh_b trkh vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xminv_trkh_p trkh_b trkh vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xminv_lin_n lin_b lin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xminv_lin_p lin_b lin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_az_b az_b vss 20f
@@ -14,14 +15,11 @@ cw_trkh_b trkh_b vss 20f
 cw_lin_b lin_b vss 20f
 
 * hold the coupling-cap reset until trkh falls
-* The reset opens after az, so the az charge injection is stored with the offset.
-* Sized for 22 gates of the 2 um reset switches.
-xmhold_n1 crst_b crst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmhold_n2 crst_b trkh vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmhold_p1 hold_mid crst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmhold_p2 crst_b trkh hold_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmhold_out_n crst_hold crst_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmhold_out_p crst_hold crst_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* crst_hold is pulled high while trkh is high and passes crst otherwise. The pass
+* device only has to pull low, because crst ends before trkh. Holding the reset past
+* az stores the az charge injection with the offset.
+xmhold_up crst_hold trkh_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmhold_pass crst_hold trkh_b crst vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_crst_hold crst_hold vss 20f
 
 * mirror nbias into a local PMOS reference, unit devices
@@ -34,17 +32,27 @@ xmtail_source ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.1
 xmtail_diode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_ngate ngate vss 20f
 
-* input bias, 20 uA through a copy of one pair device over about 0.5 V of tail headroom
-xmbias_source vbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-xmbias_vgs vbias vbias bias_foot vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrbias bias_foot vss vss sky130_fd_pr__res_high_po w=0.69 l=52
+* input bias, two copies of one pair device at 20 uA each over about 0.5 V of tail headroom
+* The bias switches leave their charge here when auto-zero ends. Twice the current over
+* half the foot resistor settles it within a cycle.
+xmbias_source vbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+xmbias_vgs vbias vbias bias_foot vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2 mult=2
+xrbias bias_foot vss vss sky130_fd_pr__res_high_po w=0.69 l=26
 xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 cw_vbias vbias vss 20f
 
-* latch common mode, one LVT gate-source voltage at 10 uA
-* A low common mode keeps the latch kicks small and lets NMOS switches hold it.
-xmlatch_source vlatch pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlatch_vgs vlatch vlatch vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* latch common mode, one LVT gate-source voltage, driven by an LVT follower
+* The follower sources the charge that the latch inputs take when the coupling reset
+* closes, and the diode sinks the latch kicks. The first reset after power-up dumps
+* about 5 pF of floating latch inputs on this node, which a 10 uA source alone took
+* 300 ns to recover at ss, -40 C, 1.62 V.
+xmlatch_source latch_ref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlatch_ref latch_ref latch_ref latch_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlatch_mid latch_mid latch_mid vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclatch_ref latch_ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+cw_latch_ref latch_ref vss 10f
+xmlatch_follow vdd latch_ref vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+xmlatch_vgs vlatch vlatch vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 xclatch vlatch vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 cw_vlatch vlatch vss 20f
 
@@ -80,16 +88,20 @@ xmln0 cn0 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd
 * input caps, 100 fF, the load each line is settled for
 xcinp0 cp0 ap0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn0 cn0 an0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-* cross-coupled reset, PMOS wide enough to settle near 1 V at ss, -40 C, 1.62 V
-* The straight branches never open, so they are poly resistors close to the on-resistance
-* of the cross switches. In reset the four branches balance and the differential transfer
-* from the caps to the gates is zero, so reset errors do not ripple.
-xrsp0 ap0 gp0 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-xrsn0 an0 gn0 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-xmxp0 gn0 az_b ap0 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmxn0 gp0 az_b an0 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbp0 ap0 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbn0 an0 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* cross-coupled reset on LVT PMOS, n-well on vbias
+* A standard PMOS is over 300 kohm near 0.94 V at ss, -40 C and leaves the hold kick on
+* the plates. The well on vbias removes the body effect at 1.98 V, and its junctions hold
+* idle plates at vbias instead of near VDD, where the first reset would dump them on vbias.
+* The straight branches never open, so they are poly resistors matched to the cross
+* switches at vbias (about 4.7 kohm at tt), and in reset the four branches balance. The
+* bias switches only set the common mode, so they are a third as wide, which cuts the
+* charge that they leave on vbias when auto-zero ends.
+xrsp0 ap0 gp0 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+xrsn0 an0 gn0 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+xmxp0 gn0 az_b ap0 vbias sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmxn0 gp0 az_b an0 vbias sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp0 ap0 az_b vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn0 an0 az_b vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pair, moderate inversion at 20 uA with a small gate load
 xmip0 kp0 gp0 s0 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmin0 kn0 gn0 s0 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -97,15 +109,16 @@ xmin0 kn0 gn0 s0 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=2
 xmkp0 xp0 vdd kp0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmkn0 xn0 vdd kn0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * tail, four units of the local tail bias
-xmtail0 s0 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xmtail0 s0 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 * loads, 15 uA from long PMOS sources and 50 kohm for the other 5 uA
 xrlp0 vdd xp0 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln0 vdd xn0 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xmlp0 xp0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmln0 xn0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* coupling caps, 100 fF, and strong resets so latch kicks drain quickly
-xccp0 xp0 op0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xccn0 xn0 on0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* coupling caps, 200 fF against about 120 fF of latch input, and strong resets so latch
+* kicks drain quickly
+xccp0 xp0 op0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccn0 xn0 on0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcp0 op0 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcn0 on0 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -117,23 +130,23 @@ xmlp1_p cp1 lin_b r1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xmln1 cn1 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcinp1 cp1 ap1 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn1 cn1 an1 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xrsp1 ap1 gp1 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-xrsn1 an1 gn1 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-xmxp1 gn1 az_b ap1 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmxn1 gp1 az_b an1 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbp1 ap1 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbn1 an1 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrsp1 ap1 gp1 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+xrsn1 an1 gn1 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+xmxp1 gn1 az_b ap1 vbias sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmxn1 gp1 az_b an1 vbias sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp1 ap1 az_b vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn1 an1 az_b vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmip1 kp1 gp1 s1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmin1 kn1 gn1 s1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmkp1 xp1 vdd kp1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmkn1 xn1 vdd kn1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtail1 s1 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xmtail1 s1 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrlp1 vdd xp1 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln1 vdd xn1 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xmlp1 xp1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmln1 xn1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xccp1 xp1 op1 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xccn1 xn1 on1 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xccp1 xp1 op1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccn1 xn1 on1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcp1 op1 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcn1 on1 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -145,23 +158,23 @@ xmlp2_p cp2 lin_b r2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xmln2 cn2 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcinp2 cp2 ap2 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn2 cn2 an2 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xrsp2 ap2 gp2 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-xrsn2 an2 gn2 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-xmxp2 gn2 az_b ap2 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmxn2 gp2 az_b an2 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbp2 ap2 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbn2 an2 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrsp2 ap2 gp2 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+xrsn2 an2 gn2 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+xmxp2 gn2 az_b ap2 vbias sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmxn2 gp2 az_b an2 vbias sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp2 ap2 az_b vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn2 an2 az_b vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmip2 kp2 gp2 s2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmin2 kn2 gn2 s2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmkp2 xp2 vdd kp2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmkn2 xn2 vdd kn2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtail2 s2 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xmtail2 s2 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrlp2 vdd xp2 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln2 vdd xn2 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xmlp2 xp2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmln2 xn2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xccp2 xp2 op2 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xccn2 xn2 on2 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xccp2 xp2 op2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccn2 xn2 on2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcp2 op2 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcn2 on2 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -173,23 +186,23 @@ xmlp3_p cp3 lin_b r3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xmln3 cn3 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcinp3 cp3 ap3 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn3 cn3 an3 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xrsp3 ap3 gp3 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-xrsn3 an3 gn3 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-xmxp3 gn3 az_b ap3 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmxn3 gp3 az_b an3 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbp3 ap3 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbn3 an3 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrsp3 ap3 gp3 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+xrsn3 an3 gn3 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+xmxp3 gn3 az_b ap3 vbias sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmxn3 gp3 az_b an3 vbias sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp3 ap3 az_b vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn3 an3 az_b vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmip3 kp3 gp3 s3 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmin3 kn3 gn3 s3 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmkp3 xp3 vdd kp3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmkn3 xn3 vdd kn3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtail3 s3 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xmtail3 s3 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrlp3 vdd xp3 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln3 vdd xn3 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xmlp3 xp3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmln3 xn3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xccp3 xp3 op3 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xccn3 xn3 on3 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xccp3 xp3 op3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccn3 xn3 on3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcp3 op3 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcn3 on3 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -201,23 +214,23 @@ xmlp4_p cp4 lin_b r4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xmln4 cn4 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcinp4 cp4 ap4 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn4 cn4 an4 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xrsp4 ap4 gp4 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-xrsn4 an4 gn4 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-xmxp4 gn4 az_b ap4 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmxn4 gp4 az_b an4 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbp4 ap4 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbn4 an4 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrsp4 ap4 gp4 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+xrsn4 an4 gn4 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+xmxp4 gn4 az_b ap4 vbias sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmxn4 gp4 az_b an4 vbias sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp4 ap4 az_b vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn4 an4 az_b vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmip4 kp4 gp4 s4 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmin4 kn4 gn4 s4 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmkp4 xp4 vdd kp4 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmkn4 xn4 vdd kn4 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtail4 s4 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xmtail4 s4 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrlp4 vdd xp4 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln4 vdd xn4 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xmlp4 xp4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmln4 xn4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xccp4 xp4 op4 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xccn4 xn4 on4 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xccp4 xp4 op4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccn4 xn4 on4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcp4 op4 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcn4 on4 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -229,23 +242,23 @@ xmlp5_p cp5 lin_b r5 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xmln5 cn5 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcinp5 cp5 ap5 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn5 cn5 an5 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xrsp5 ap5 gp5 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-xrsn5 an5 gn5 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-xmxp5 gn5 az_b ap5 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmxn5 gp5 az_b an5 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbp5 ap5 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbn5 an5 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrsp5 ap5 gp5 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+xrsn5 an5 gn5 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+xmxp5 gn5 az_b ap5 vbias sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmxn5 gp5 az_b an5 vbias sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp5 ap5 az_b vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn5 an5 az_b vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmip5 kp5 gp5 s5 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmin5 kn5 gn5 s5 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmkp5 xp5 vdd kp5 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmkn5 xn5 vdd kn5 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtail5 s5 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xmtail5 s5 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrlp5 vdd xp5 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln5 vdd xn5 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xmlp5 xp5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmln5 xn5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xccp5 xp5 op5 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xccn5 xn5 on5 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xccp5 xp5 op5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccn5 xn5 on5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcp5 op5 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcn5 on5 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -257,23 +270,23 @@ xmlp6_p cp6 lin_b r6 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xmln6 cn6 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcinp6 cp6 ap6 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn6 cn6 an6 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xrsp6 ap6 gp6 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-xrsn6 an6 gn6 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-xmxp6 gn6 az_b ap6 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmxn6 gp6 az_b an6 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbp6 ap6 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbn6 an6 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrsp6 ap6 gp6 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+xrsn6 an6 gn6 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+xmxp6 gn6 az_b ap6 vbias sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmxn6 gp6 az_b an6 vbias sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp6 ap6 az_b vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn6 an6 az_b vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmip6 kp6 gp6 s6 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmin6 kn6 gn6 s6 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmkp6 xp6 vdd kp6 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmkn6 xn6 vdd kn6 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtail6 s6 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xmtail6 s6 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrlp6 vdd xp6 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln6 vdd xn6 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xmlp6 xp6 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmln6 xn6 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xccp6 xp6 op6 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xccn6 xn6 on6 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xccp6 xp6 op6 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccn6 xn6 on6 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcp6 op6 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcn6 on6 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -285,23 +298,23 @@ xmlp7_p cp7 lin_b r7 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xmln7 cn7 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcinp7 cp7 ap7 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn7 cn7 an7 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xrsp7 ap7 gp7 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-xrsn7 an7 gn7 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-xmxp7 gn7 az_b ap7 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmxn7 gp7 az_b an7 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbp7 ap7 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbn7 an7 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrsp7 ap7 gp7 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+xrsn7 an7 gn7 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+xmxp7 gn7 az_b ap7 vbias sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmxn7 gp7 az_b an7 vbias sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp7 ap7 az_b vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn7 an7 az_b vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmip7 kp7 gp7 s7 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmin7 kn7 gn7 s7 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmkp7 xp7 vdd kp7 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmkn7 xn7 vdd kn7 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtail7 s7 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xmtail7 s7 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrlp7 vdd xp7 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln7 vdd xn7 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xmlp7 xp7 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmln7 xn7 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xccp7 xp7 op7 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xccn7 xn7 on7 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xccp7 xp7 op7 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccn7 xn7 on7 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcp7 op7 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcn7 on7 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -313,23 +326,23 @@ xmlp8_p cp8 lin_b r8 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xmln8 cn8 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcinp8 cp8 ap8 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn8 cn8 an8 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xrsp8 ap8 gp8 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-xrsn8 an8 gn8 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-xmxp8 gn8 az_b ap8 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmxn8 gp8 az_b an8 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbp8 ap8 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbn8 an8 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrsp8 ap8 gp8 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+xrsn8 an8 gn8 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+xmxp8 gn8 az_b ap8 vbias sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmxn8 gp8 az_b an8 vbias sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp8 ap8 az_b vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn8 an8 az_b vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmip8 kp8 gp8 s8 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmin8 kn8 gn8 s8 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmkp8 xp8 vdd kp8 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmkn8 xn8 vdd kn8 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtail8 s8 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xmtail8 s8 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrlp8 vdd xp8 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln8 vdd xn8 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xmlp8 xp8 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmln8 xn8 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xccp8 xp8 op8 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xccn8 xn8 on8 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xccp8 xp8 op8 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccn8 xn8 on8 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcp8 op8 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcn8 on8 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -341,23 +354,23 @@ xmlp9_p cp9 lin_b r9 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xmln9 cn9 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcinp9 cp9 ap9 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn9 cn9 an9 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xrsp9 ap9 gp9 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-xrsn9 an9 gn9 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-xmxp9 gn9 az_b ap9 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmxn9 gp9 az_b an9 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbp9 ap9 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbn9 an9 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrsp9 ap9 gp9 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+xrsn9 an9 gn9 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+xmxp9 gn9 az_b ap9 vbias sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmxn9 gp9 az_b an9 vbias sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp9 ap9 az_b vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn9 an9 az_b vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmip9 kp9 gp9 s9 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmin9 kn9 gn9 s9 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmkp9 xp9 vdd kp9 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmkn9 xn9 vdd kn9 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtail9 s9 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xmtail9 s9 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrlp9 vdd xp9 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln9 vdd xn9 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xmlp9 xp9 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmln9 xn9 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xccp9 xp9 op9 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xccn9 xn9 on9 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xccp9 xp9 op9 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccn9 xn9 on9 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcp9 op9 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcn9 on9 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -369,23 +382,23 @@ xmlp10_p cp10 lin_b r10 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 xmln10 cn10 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcinp10 cp10 ap10 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn10 cn10 an10 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xrsp10 ap10 gp10 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-xrsn10 an10 gn10 vss sky130_fd_pr__res_high_po w=0.35 l=3.3
-xmxp10 gn10 az_b ap10 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmxn10 gp10 az_b an10 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbp10 ap10 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbn10 an10 az_b vbias vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrsp10 ap10 gp10 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+xrsn10 an10 gn10 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
+xmxp10 gn10 az_b ap10 vbias sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmxn10 gp10 az_b an10 vbias sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp10 ap10 az_b vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn10 an10 az_b vbias vbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmip10 kp10 gp10 s10 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmin10 kn10 gn10 s10 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmkp10 xp10 vdd kp10 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmkn10 xn10 vdd kn10 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtail10 s10 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xmtail10 s10 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrlp10 vdd xp10 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln10 vdd xn10 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xmlp10 xp10 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmln10 xn10 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xccp10 xp10 op10 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xccn10 xn10 on10 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xccp10 xp10 op10 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccn10 xn10 on10 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcp10 op10 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcn10 on10 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
