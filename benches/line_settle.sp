@@ -1,14 +1,12 @@
 Switch matrix line settling after a subrange change
-.param gfe=0.84
 
 * supplies and reference
 vdd vdd 0 {vdd}
 vgnd vss 0 0
 vrefp refp_source 0 1.25
-rrefp refp_source refp 2
+rrefp refp_source refp 5
 vrefn refn_source 0 0.25
-rrefn refn_source refn 2
-vgfe gfe 0 {gfe}
+rrefn refn_source refn 5
 
 * trim codes at mid-code
 rgain0 gain0 vss 1k
@@ -20,25 +18,39 @@ roffset1 offset1 vss 1k
 roffset2 offset2 vss 1k
 roffset3 offset3 vss 1k
 
-xgain gain0 gain1 gain2 gain3
-+ gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 gs8 gs9 gs10 gs11 gs12 gs13 gs14 gs15
-+ gsb0 gsb1 gsb2 gsb3 gsb4 gsb5 gsb6 gsb7 gsb8 gsb9 gsb10 gsb11 gsb12 gsb13 gsb14 gsb15
-+ vdd vss trim_decoder
-xoffset offset0 offset1 offset2 offset3
-+ os0 os1 os2 os3 os4 os5 os6 os7 os8 os9 os10 os11 os12 os13 os14 os15
-+ osb0 osb1 osb2 osb3 osb4 osb5 osb6 osb7 osb8 osb9 osb10 osb11 osb12 osb13 osb14 osb15
-+ vdd vss trim_decoder
-xladder refp refn
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
+* ladder, gain decoder and VCMR buffer as in the core
+xgain gain0 gain1 gain2 gain3 gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 gs8 gs9 gs10 gs11 gs12 gs13 gs14 gs15
++ gsb0 gsb1 gsb2 gsb3 gsb4 gsb5 gsb6 gsb7 gsb8 gsb9 gsb10 gsb11 gsb12 gsb13 gsb14 gsb15 vdd vss trim_decoder
+xladder vdd vss refp refn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
-+ t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
-+ t64 vcmr os0 os1 os2 os3 os4 os5 os6 os7 os8 os9 os10 os11 os12 os13
-+ os14 os15 osb0 osb1 osb2 osb3 osb4 osb5 osb6 osb7 osb8 osb9 osb10 osb11 osb12 osb13
-+ osb14 osb15 gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 gs8 gs9 gs10 gs11 gs12 gs13
-+ gs14 gs15 gsb0 gsb1 gsb2 gsb3 gsb4 gsb5 gsb6 gsb7 gsb8 gsb9 gsb10 gsb11 gsb12 gsb13
-+ gsb14 gsb15
-+ vdd vss reference_ladder
++ t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64
++ vcmr_select offset0 offset1 offset2 offset3 gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 gs8 gs9 gs10 gs11 gs12 gs13 gs14 gs15
++ gsb0 gsb1 gsb2 gsb3 gsb4 gsb5 gsb6 gsb7 gsb8 gsb9 gsb10 gsb11 gsb12 gsb13 gsb14 gsb15 reference_ladder
+xvcmr vcmr_select vcmr vcmr_lift nbias vdd vss vcmr_buffer
+
+* Front end for G_fe, fed from VCMR and loaded by both flashes
+* The input holds +0.26 V for four cycles and then -0.26 V, as in the trim bench.
+vinp inp_source 0 pwl(0 1.13 108.5n 1.13 108.6n 0.87)
+vinn inn_source 0 pwl(0 0.87 108.5n 0.87 108.6n 1.13)
+rinp inp_source inp 50
+rinn inn_source inn 50
+vtrk trk_source 0 pulse({vdd} 0 7.7n 100p 100p 12.9n 25n)
+vtrke trke_source 0 pulse({vdd} 0 7.5n 100p 100p 13.1n 25n)
+vhld hld_source 0 pulse(0 {vdd} 8.0n 100p 100p 12.3n 25n)
+rtrk trk_source trk 50
+rtrke trke_source trke 50
+rhld hld_source hld 50
+xbias nbias pbias vdd vss bias
+xth inp inn thp thn vb trk trke hld vdd vss track_hold
+xsf thp thn vhp vhn vb vcmr nbias vdd vss source_follower
+xfe_coarse_p vhp vss sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6
+xfe_coarse_n vhn vss sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6
+xfe_fine_p vhp vss sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4
+xfe_fine_n vhn vss sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4
+cw_fe_p vhp vss 20f
+cw_fe_n vhn vss 20f
+
 xmatrix
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
@@ -117,28 +129,10 @@ rselb7 selb7_source selb7 100
 
 .control
 set num_threads=1
-save v(gfe) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10)
-tran 20p 500n
-
-* compare each line 20 ns after every select edge with its settled value
-let lsb = v(gfe)[0]*0.015625
-let worst = 0
-foreach edge 10 80 150 220 290 360 430
-  let early_time = ($edge + 20.05)*1e-9
-  let late_time = ($edge + 68)*1e-9
-  foreach line 0 1 2 3 4 5 6 7 8 9 10
-    unlet early
-    meas tran early find v(r$line) at=$&early_time
-    unlet late
-    meas tran late find v(r$line) at=$&late_time
-    let error = abs(early - late)
-    if error > worst
-      let worst = error
-    end
-  end
-  echo "edge $edge ns done, worst so far $&worst V"
-end
-let line_settle_error_lsb = worst/lsb
-echo "line_settle_error_lsb = $&line_settle_error_lsb"
+save v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10)
++ v(inp_source) v(inn_source) v(vhp) v(vhn) v(hld)
+tran 20p 500n 0 0.5n
+wrdata line_front_end.txt v(inp_source) v(inn_source) v(vhp) v(vhn) v(hld)
+wrdata line_settle.txt v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10)
 .endc
 .end

@@ -1,10 +1,24 @@
 Loop gain of every feedback loop of the core
 vdd vdd 0 {vdd}
 
-* VB replica loop: inject at vcmr, fed as the ladder's divider would
-vref vcmr_source 0 dc 0.75 ac 1
-rref vcmr_source vcmr 2.5k
-cref vcmr 0 2p
+* Reference, ladder and VCMR buffer at mid-code trim
+vrefp refp_source 0 1.25
+rrefp refp_source refp 5
+vrefn refn_source 0 0.25
+rrefn refn_source refn 5
+vtrim trim 0 0
+xgain trim trim trim trim gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 gs8 gs9 gs10 gs11 gs12 gs13 gs14 gs15
++ gsb0 gsb1 gsb2 gsb3 gsb4 gsb5 gsb6 gsb7 gsb8 gsb9 gsb10 gsb11 gsb12 gsb13 gsb14 gsb15 vdd 0 trim_decoder
+xladder vdd 0 refp refn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64
++ select_ladder trim trim trim trim gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 gs8 gs9 gs10 gs11 gs12 gs13 gs14 gs15
++ gsb0 gsb1 gsb2 gsb3 gsb4 gsb5 gsb6 gsb7 gsb8 gsb9 gsb10 gsb11 gsb12 gsb13 gsb14 gsb15 reference_ladder
+
+* Inject in series with the buffer input: the buffer loop and the VB loops see it
+vinject_select select select_ladder dc 0 ac 1
+xvcmr select vcmr vcmr_lift nbias vdd 0 vcmr_buffer
+
+* VCMR load other than the fine arrays: wiring
+cw_vcmr vcmr 0 30f
 
 * Front-end inputs at their common mode
 vinp inp_source 0 1.0
@@ -36,19 +50,16 @@ xprobe probe nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 idiode 0 diode dc 40u ac 1
 xdiode diode diode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 
-* Coarse preamplifier in auto-zero: tap, midpoint and held signal at mid-scale
-vtap tap_source 0 0.75
-rtap tap_source tap 50
-vvcmr coarse_vcmr_source 0 0.75
-rvcmr coarse_vcmr_source coarse_vcmr 50
-vvhp vhp_source 0 0.75
-rvhp vhp_source vhp 50
-vvhn vhn_source 0 0.75
-rvhn vhn_source vhn 50
-vaz az 0 0
-vtrk trk 0 {vdd}
-vhld hld 0 0
-xcoarse vhp vhn tap coarse_vcmr outp outn az trk hld nbias vdd 0 coarse_comparator
+* Coarse preamplifier in auto-zero on tap 32, held signal at mid-scale from the followers
+* The switch gates rest at their track levels: az_b and trk_b low, the track generator's
+* gate lifted by 0.75 VDD above VCMR, and the hold generators off.
+vaz_b az_b 0 0
+vtrk_b trk_b 0 0
+vgate_cm gate_cm 0 {0.75 + 0.75*vdd}
+vgate_p gate_p 0 0
+vgate_n gate_n 0 0
+xcoarse vhp_track vhn_track t32 vcmr outp outn az_b trk_b gate_cm gate_p gate_n nbias vdd 0
++ coarse_comparator
 
 * Close the auto-zero loop outside the cell through copies of its feedback switches,
 * each driving a copy of the gate load, so that it can be broken for injection
@@ -67,86 +78,53 @@ vinject_n inject_n 0 dc 0 ac -1
 
 .control
 set num_threads=1
-save v(vcmr) v(xsf_track.replica) v(xsf_hold.replica) v(nbias) v(diode) i(vprobe)
+save v(select) v(vcmr) v(xsf_track.replica) v(xsf_hold.replica) v(nbias) v(diode) i(vprobe)
 + v(return_p) v(xcoarse.gp)
 
-* Set the open-loop copy's current to the bias core's own
+* set the open-loop copy's current to the bias core's own
 op
 let unit_current = -i(vprobe)
 let diode_current = 4 * unit_current
 alter idiode dc = $&diode_current
 
-* VB loop, every other injection silent
+* buffer and VB loops, every other injection silent
 alter iinject acmag = 0
 alter idiode acmag = 0
 alter vinject_p acmag = 0
 alter vinject_n acmag = 0
 ac dec 40 1k 10g
+let select_re = real(v(select))
+let select_im = imag(v(select))
+let vcmr_re = real(v(vcmr))
+let vcmr_im = imag(v(vcmr))
+let replica_track_re = real(v(xsf_track.replica))
+let replica_track_im = imag(v(xsf_track.replica))
+let replica_hold_re = real(v(xsf_hold.replica))
+let replica_hold_im = imag(v(xsf_hold.replica))
+wrdata stability_common.txt select_re select_im vcmr_re vcmr_im replica_track_re replica_track_im
++ replica_hold_re replica_hold_im
 
-* Recover the loop gain from the closed loop, T = H / (1 - H)
-* This holds because vcmr and the replica drive the two gates of one differential pair.
-let closed_track = v(xsf_track.replica) / v(vcmr)
-let closed_hold = v(xsf_hold.replica) / v(vcmr)
-let loop_track = closed_track / (1 - closed_track)
-let loop_hold = closed_hold / (1 - closed_hold)
-let mag_track = abs(loop_track)
-let mag_hold = abs(loop_hold)
-let phase_track = cph(loop_track) * 180 / pi
-let phase_hold = cph(loop_hold) * 180 / pi
-
-* Margin in track
-unlet f_track
-meas ac f_track when mag_track=1 cross=last
-unlet phase_at_track
-meas ac phase_at_track find phase_track at=$&f_track
-let margin_track = 180 + phase_at_track
-let dc_track = mag_track[0]
-echo "vb loop in track: dc loop gain $&dc_track, unity at $&f_track Hz, margin $&margin_track deg"
-
-* Margin in hold
-unlet f_hold
-meas ac f_hold when mag_hold=1 cross=last
-unlet phase_at_hold
-meas ac phase_at_hold find phase_hold at=$&f_hold
-let margin_hold = 180 + phase_at_hold
-let dc_hold = mag_hold[0]
-echo "vb loop in hold: dc loop gain $&dc_hold, unity at $&f_hold Hz, margin $&margin_hold deg"
-let vb_margin_deg = min(margin_track, margin_hold)
-echo "vb_margin_deg = $&vb_margin_deg"
-set vb_margin = "$&vb_margin_deg"
-
-* Coarse auto-zero loop, differential
-alter vref acmag = 0
+* coarse auto-zero loop, differential
+alter vinject_select acmag = 0
 alter vinject_p acmag = 1
 alter vinject_n acmag = -1
 ac dec 20 1e5 1e11
-let loop = -v(return_p) / v(xcoarse.gp)
-let loop_db = db(loop)
-let loop_phase = 180 / pi * cph(loop)
-let dc_loop_db = loop_db[0]
-unlet crossing
-meas ac crossing when loop_db=0 fall=1
-unlet phase_at_crossing
-meas ac phase_at_crossing find loop_phase at=$&crossing
-let autozero_margin_deg = 180 + phase_at_crossing
-echo "coarse auto-zero loop: dc loop gain $&dc_loop_db dB, unity at $&crossing Hz"
-echo "autozero_margin_deg = $&autozero_margin_deg"
+let returned_re = real(v(return_p))
+let returned_im = imag(v(return_p))
+let injected_re = real(v(xcoarse.gp))
+let injected_im = imag(v(xcoarse.gp))
+wrdata stability_autozero.txt returned_re returned_im injected_re injected_im
 
-* Worst margin of the two loops; the VB margin is carried over from its own plot
-let vb_margin_deg = $vb_margin
-let phase_margin_deg = min(vb_margin_deg, autozero_margin_deg)
-echo "phase_margin_deg = $&phase_margin_deg"
-
-* Bias core, a positive loop, stable while its gain stays below 1:
-* compare the nbias impedance, closed against open, at 1 kHz
+* bias core impedance at 1 kHz, closed against open
 alter vinject_p acmag = 0
 alter vinject_n acmag = 0
 alter iinject acmag = 1
 alter idiode acmag = 1
 ac dec 10 1k 1meg
-let closed_impedance = real(v(nbias)[0])
-let open_impedance = real(v(diode)[0])
-let bias_loop_gain = 1 - open_impedance / closed_impedance
-echo "bias_loop_gain = $&bias_loop_gain"
+let closed_re = real(v(nbias))
+let closed_im = imag(v(nbias))
+let open_re = real(v(diode))
+let open_im = imag(v(diode))
+wrdata stability_bias.txt closed_re closed_im open_re open_im
 .endc
 .end
