@@ -2,16 +2,31 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit signoff convert clock ramp clean
+.PHONY: all test unit tools machine signoff convert clock ramp crossed clean
 
 all: test
 
+# Install pytest where the machine lacks it
+tools:
+	@$(PYTHON) -c "import pytest" 2>/dev/null || { \
+	  echo "installing pytest"; \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check --user pytest; }
+	@$(PYTHON) -m pytest --version
+
+# Check the simulator, the sign-off command and the PDK of the machine image
+machine:
+	@for tool in ngspice signoff; do \
+	  command -v $$tool >/dev/null 2>&1 || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@[ -d "$${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "missing the SKY130 PDK under $${PDK_ROOT:-/opt/pdk}"; exit 1; }
+
 # Unit tests of the measurement package
-unit:
+unit: tools
 	$(PYTHON) -m pytest -q tests
 
 # Sign-off of every configuration; prints the pending list at the end
-signoff:
+signoff: machine
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -23,7 +38,7 @@ signoff:
 test: unit signoff
 
 # The whole converter at typical: 16 conversions and their code errors
-convert:
+convert: machine
 	signoff sim signoff/twostep.toml convert --corner tt
 
 clock:
@@ -31,6 +46,15 @@ clock:
 
 ramp:
 	signoff sim signoff/twostep.toml ramp --corner tt
+
+# Each block's shortest bench at the crossed corners, outside CI, into doc/crossed_corners.md
+CROSSED_BENCHES := startup th_settle clock ladder_trim line_settle coarse_decide latch_offset fine_array stability vcmr_load convert
+CROSSED_CORNERS := ss_low_hot,ss_high_cold,ff_low_hot,ff_high_cold,ss_passives_low,ff_passives_high
+JOBS ?= 8
+
+crossed: machine
+	-signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 --out build/crossed -j $(JOBS)
+	$(PYTHON) -m twostep.crossed build/crossed/spec > doc/crossed_corners.md
 
 clean:
 	rm -rf build spec

@@ -65,3 +65,16 @@ def test_pairing_with_the_current_coarse_would_fail():
     reads = ideal_reads(codes)
     shifted = [dict(read, coarse=reads[index + 1]["coarse"]) for index, read in enumerate(reads[:-1])]
     assert encoder.pair(shifted + reads[-1:])[2:] != codes
+
+
+@pytest.mark.parametrize("p, read_group, idle_group", [(1, "fine_b", "fine_a"), (0, "fine_a", "fine_b")])
+def test_undecided_outputs_are_those_sliced_into_the_code(p, read_group, idle_group):
+    def read(**undecided):
+        groups = {"coarse": [], "p": [], "fine_a": [], "fine_b": []}
+        groups.update(undecided)
+        return {"coarse": [0] * 7, "p": p, "fine_a": [0] * 11, "fine_b": [0] * 11, "undecided": groups}
+
+    previous = read(coarse=["c5"], fine_a=["fa1"], fine_b=["fb1"])
+    current = read(coarse=["c6"], p=["p"], **{read_group: ["x3"], idle_group: ["y7"]})
+    assert encoder.undecided_outputs(previous, current) == ["c5", "p", "x3"]
+    assert encoder.undecided_outputs(read(), read(**{idle_group: ["y7"]})) == []

@@ -49,3 +49,20 @@ def test_record_codes_skips_settling_and_pipeline():
     assert sndr.record_codes(reads) == codes
     with pytest.raises(ValueError):
         sndr.record_codes(reads[:-1])
+
+
+def test_sndr_counts_only_undecided_outputs_read_into_measured_codes():
+    from pipeline import ideal_reads
+    from twostep import sndr
+
+    reads = ideal_reads([32] * (sndr.SETTLING + sndr.COUNT))
+    assert sndr.undecided_count(reads) == 0
+    # a fine latch of the array read at the first measured edge, and one before the record starts
+    edge = sndr.SETTLING + 2
+    array = "fine_b" if reads[edge]["p"] else "fine_a"
+    reads[edge]["undecided"][array] = ["fa3"]
+    reads[1]["undecided"]["fine_a"] = ["fa0"]
+    reads[1]["undecided"]["fine_b"] = ["fb0"]
+    assert sndr.undecided_count(reads) == 1
+    with pytest.raises(ValueError):
+        sndr.undecided_count(reads[:edge + 10])

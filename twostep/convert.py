@@ -21,18 +21,38 @@ def code_errors(reads, inputs, warmup=WARMUP, measured=MEASURED):
     return rows
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+def worst_error(rows):
+    if not rows:
+        raise ValueError("no conversion to judge")
+    return max(abs(code - ideal) for _, ideal, code in rows)
+
+
+def undecided_outputs(reads, warmup=WARMUP, measured=MEASURED):
+    """[(sample, names)] for measured samples whose code was sliced from undecided outputs."""
+    found = []
+    for sample in range(warmup, warmup + measured):
+        edge = sample + 2
+        if edge >= len(reads):
+            raise ValueError(f"the record ends before sample {sample} is converted")
+        names = encoder.undecided_outputs(reads[edge - 1], reads[edge])
+        if names:
+            found.append((sample, names))
+    return found
+
+
+def main(folder=None):
+    folder = folder or os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, "convert.txt")
     print(f"reading {path}")
     reads, inputs = record.encoder_reads(path)
     rows = code_errors(reads, inputs)
-    worst = 0
     for sample, ideal, code in rows:
-        error = code - ideal
-        worst = max(worst, abs(error))
-        print(f"sample {sample:2d}: input code {ideal:2d}, output code {code:2d}, error {error:+d}")
-    print(f"max_code_error_lsb = {worst}")
+        print(f"sample {sample:2d}: input code {ideal:2d}, output code {code:2d}, error {code - ideal:+d}")
+    unsure = undecided_outputs(reads)
+    for sample, names in unsure:
+        print(f"sample {sample:2d}: undecided {' '.join(names)}")
+    print(f"max_code_error_lsb = {worst_error(rows)}")
+    print(f"undecided_outputs = {sum(len(names) for _, names in unsure)}")
 
 
 if __name__ == "__main__":

@@ -38,17 +38,25 @@ def pair_parts(reads):
     Returns a list whose entry i is (m, f) of sample i - 2, or None where
     the pipeline is not yet full.
     """
-    parts = []
-    for index, read in enumerate(reads):
-        if index == 0:
-            parts.append(None)
-            continue
-        if len(read["coarse"]) != 7:
-            raise ValueError(f"expected 7 coarse bits, got {len(read['coarse'])}")
-        fine_bits = read["fine_b"] if read["p"] else read["fine_a"]
-        coarse = thermometer_count(reads[index - 1]["coarse"])
-        parts.append((coarse, fine_code(fine_bits)))
-    return parts
+    return [None if index == 0 else part(reads[index - 1], read) for index, read in enumerate(reads)]
+
+
+def part(previous, read):
+    """(m, f) of the sample whose fine count is read at this edge."""
+    if len(previous["coarse"]) != 7:
+        raise ValueError(f"expected 7 coarse bits, got {len(previous['coarse'])}")
+    return thermometer_count(previous["coarse"]), fine_code(read[converting_array(read)])
+
+
+def converting_array(read):
+    """The fine array that the encoder reads: the one that p does not select."""
+    return "fine_b" if read["p"] else "fine_a"
+
+
+def undecided_outputs(previous, read):
+    """Outputs sliced into this edge's code that sat in the undecided band."""
+    return (previous["undecided"]["coarse"] + read["undecided"]["p"]
+            + read["undecided"][converting_array(read)])
 
 
 def ideal_code(differential_volts, lsb=1.0 / 64):

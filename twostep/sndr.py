@@ -18,6 +18,17 @@ def record_codes(reads, settling=SETTLING, count=COUNT):
     return [codes[sample + 2] for sample in range(settling, settling + count)]
 
 
+def undecided_count(reads, settling=SETTLING, count=COUNT):
+    """Outputs in the undecided band that were sliced into the measured codes."""
+    total = 0
+    for sample in range(settling, settling + count):
+        edge = sample + 2
+        if edge >= len(reads):
+            raise ValueError(f"the record ends before sample {sample} is converted")
+        total += len(encoder.undecided_outputs(reads[edge - 1], reads[edge]))
+    return total
+
+
 def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sndr.txt")
     print(f"reading {path}")
@@ -25,6 +36,7 @@ def main():
     codes = record_codes(reads)
     print("codes: " + " ".join(str(code) for code in codes))
     print(f"sndr_db = {spectrum.sndr_db(codes, SIGNAL_BIN):.2f}")
+    print(f"undecided_outputs = {undecided_count(reads)}")
 
 
 if __name__ == "__main__":

@@ -1,51 +1,33 @@
-"""First and last transitions by refining grids of DC levels."""
+"""First and last transitions by interleaved bisection."""
 
-FIRST_RANGE = (-34.0, -28.0)
-LAST_RANGE = (28.0, 34.0)
+from . import encoder, search
 
+FIRST_RANGE = (-35.0, -27.0)
+LAST_RANGE = (27.0, 35.0)
+STEPS = 5
 
-def bracket(levels, codes, target):
-    """Lowest pair of neighbouring levels where the code first reaches target for good.
-
-    Returns (below, above): the last level whose code is under target and the
-    level after it.
-    """
-    if len(levels) != len(codes):
-        raise ValueError("one code is needed for every level")
-    last_below = None
-    for index, code in enumerate(codes):
-        if code < target:
-            last_below = index
-    if last_below is None:
-        raise ValueError(f"every level reaches code {target}: the transition is below the search range")
-    if last_below == len(levels) - 1:
-        raise ValueError(f"no level reaches code {target}: the transition is above the search range")
-    return levels[last_below], levels[last_below + 1]
+# Centres of codes 36 and 20, in subranges 4 and 2, which neither searched end uses
+FILLER_LSB = 4.5
+WARMUP_LSB = -11.5
 
 
-def grid(low, high, count):
-    step = (high - low) / (count - 1)
-    return [low + step * index for index in range(count)]
+def searches(steps=STEPS):
+    first = search.Bisection("T1", *FIRST_RANGE, steps, lambda part: encoder.combine(*part) >= 1)
+    last = search.Bisection("T63", *LAST_RANGE, steps, lambda part: encoder.combine(*part) >= 63)
+    return first, last
 
 
-def find(convert, rounds=(7, 9), margin=0.5):
+def find(converter, steps=STEPS):
     """T1 and T63 in LSB.
 
-    convert(levels) returns the code of each level. Every round converts a
-    grid for each transition at once, interleaved so that the subrange
-    changes every sample, and keeps the bracket around each transition.
-    A later round widens the bracket by `margin` on each side, because the
-    two fine arrays decide a level near a transition differently.
+    Three streams keep the pipeline full, and their odd count sends every
+    search to both fine arrays in turn. The first filler sample is the
+    second warm-up sample.
     """
-    first, last = FIRST_RANGE, LAST_RANGE
-    for round_index, count in enumerate(rounds):
-        if round_index:
-            first = (first[0] - margin, first[1] + margin)
-            last = (last[0] - margin, last[1] + margin)
-        first_levels = grid(first[0], first[1], count)
-        last_levels = grid(last[0], last[1], count)
-        levels = [level for pair in zip(first_levels, last_levels) for level in pair]
-        codes = convert(levels)
-        first = bracket(first_levels, codes[0::2], 1)
-        last = bracket(last_levels, codes[1::2], 63)
-    return sum(first) / 2, sum(last) / 2
+    first, last = searches(steps)
+    filler = search.Levels([FILLER_LSB])
+    search.run(converter, [filler, first, last], steps, warmup=[WARMUP_LSB])
+    for bisection in (first, last):
+        steps_text = " ".join(f"{level:+.3f}:{'hi' if above else 'lo'}" for level, _, above in bisection.trace)
+        print(f"{bisection.name} search: {steps_text}")
+    return first.result(), last.result()
