@@ -166,4 +166,13 @@ xp7_7 r7 selb7 t62 t48 sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24
 xp7_8 r8 selb7 t63 t48 sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xp7_9 r9 selb7 t64 t48 sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xp7_10 r10 selb7 t64 t48 sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* well junctions
+* The NMOS p-well (about 1200 um2, 0.4 pF) sits in deep n-well on VDD and the PMOS
+* n-well (about 1500 um2, 0.2 pF) on the substrate. Each is the junction of a device
+* held off in that well, because the kit's well diodes stop ngspice on a time step
+* too small.
+xwell_n vdd t16 vdd t16 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=200 as=200 pd=0 ps=0
+xwell_p vss t48 vss t48 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=100 as=100 pd=0 ps=0
+
 .ends switch_matrix

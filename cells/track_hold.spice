@@ -13,8 +13,10 @@ xinv_hld_p hld_b hld vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 * W = 4 um with the gate lifted by VDD settles the track step with margin at ss, -40 C.
 xsw_p inp gate_p bottom_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* precharge the boost capacitor, about ten times the gate load it lifts
-xcb_p boost_p base_p sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* precharge the boost capacitor, about six times the gate load it lifts
+* The lift is 0.85 VDD, so the gate stays under 1.98 V against the lower side of the
+* switch with the full 0.25 V between input and plate at ff, 1.98 V.
+xcb_p boost_p base_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xpre_top_p boost_p gate_p vdd boost_p sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpre_base_p base_p trk_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -33,7 +35,7 @@ xoff_p clamp_p trk_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xsw_n inn gate_n bottom_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * precharge its boost capacitor
-xcb_n boost_n base_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcb_n boost_n base_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xpre_top_n boost_n gate_n vdd boost_n sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpre_base_n base_n trk_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -54,9 +56,9 @@ xoff_n clamp_n trk_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xsw_s bottom_n gate_s bottom_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * precharge the short's boost capacitor
-* It is kept small because the plates start up to 0.52 V apart, and a full lift from
-* the higher plate would put 2.2 V across the oxide at ff, 1.98 V.
-xcb_s boost_s base_s sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* It lifts 0.72 VDD, because the plates start up to 0.5 V apart and the gate must stay
+* under 1.98 V against the lower plate at ff, 1.98 V.
+xcb_s boost_s base_s sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 xpre_top_s boost_s gate_s vdd boost_s sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpre_base_s base_s hld_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -12,29 +12,34 @@ xclock clk p strobe_c load_c trk trke hld crst_a az_a trkh_a lin_a stb_a crst_b 
 xth inp inn thp thn vb trk trke hld vdd vss track_hold
 xsf thp thn vhp vhn vb vcmr nbias vdd vss source_follower
 
-* Reference ladder and trim
-xladder refp refn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
-+ t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46
-+ t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64 vcmr os0 os1 os2 os3 os4
-+ os5 os6 os7 os8 os9 os10 os11 os12 os13 os14 os15 osb0 osb1 osb2 osb3 osb4 osb5 osb6 osb7 osb8
-+ osb9 osb10 osb11 osb12 osb13 osb14 osb15 gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 gs8 gs9 gs10 gs11 gs12
-+ gs13 gs14 gs15 gsb0 gsb1 gsb2 gsb3 gsb4 gsb5 gsb6 gsb7 gsb8 gsb9 gsb10 gsb11 gsb12 gsb13 gsb14
-+ gsb15 vdd vss reference_ladder
-xoffset offset0 offset1 offset2 offset3 os0 os1 os2 os3 os4 os5 os6 os7 os8 os9 os10 os11 os12 os13
-+ os14 os15 osb0 osb1 osb2 osb3 osb4 osb5 osb6 osb7 osb8 osb9 osb10 osb11 osb12 osb13 osb14 osb15
-+ vdd vss trim_decoder
+* Reference ladder, trim and VCMR
+xladder vdd vss refp refn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20
++ t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44
++ t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64 vcmr_select
++ offset0 offset1 offset2 offset3 gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 gs8 gs9 gs10 gs11 gs12 gs13 gs14
++ gs15 gsb0 gsb1 gsb2 gsb3 gsb4 gsb5 gsb6 gsb7 gsb8 gsb9 gsb10 gsb11 gsb12 gsb13 gsb14 gsb15
++ reference_ladder
 xgain gain0 gain1 gain2 gain3 gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 gs8 gs9 gs10 gs11 gs12 gs13 gs14 gs15
 + gsb0 gsb1 gsb2 gsb3 gsb4 gsb5 gsb6 gsb7 gsb8 gsb9 gsb10 gsb11 gsb12 gsb13 gsb14 gsb15 vdd vss
 + trim_decoder
+xvcmr vcmr_select vcmr vcmr_lift nbias vdd vss vcmr_buffer
 
 * Coarse flash, thresholds on taps 8, 16 .. 56
-xcoarse1 vhp vhn t8 vcmr cp1 cn1 trke trk hld nbias vdd vss coarse_comparator
-xcoarse2 vhp vhn t16 vcmr cp2 cn2 trke trk hld nbias vdd vss coarse_comparator
-xcoarse3 vhp vhn t24 vcmr cp3 cn3 trke trk hld nbias vdd vss coarse_comparator
-xcoarse4 vhp vhn t32 vcmr cp4 cn4 trke trk hld nbias vdd vss coarse_comparator
-xcoarse5 vhp vhn t40 vcmr cp5 cn5 trke trk hld nbias vdd vss coarse_comparator
-xcoarse6 vhp vhn t48 vcmr cp6 cn6 trke trk hld nbias vdd vss coarse_comparator
-xcoarse7 vhp vhn t56 vcmr cp7 cn7 trke trk hld nbias vdd vss coarse_comparator
+xcoarse_driver vhp vhn vcmr_lift trke trk hld caz_b ctrk_b cgate_cm cgate_p cgate_n vdd vss coarse_driver
+xcoarse1 vhp vhn t8 vcmr cp1 cn1 caz_b ctrk_b cgate_cm cgate_p cgate_n nbias vdd vss
++ coarse_comparator
+xcoarse2 vhp vhn t16 vcmr cp2 cn2 caz_b ctrk_b cgate_cm cgate_p cgate_n nbias vdd vss
++ coarse_comparator
+xcoarse3 vhp vhn t24 vcmr cp3 cn3 caz_b ctrk_b cgate_cm cgate_p cgate_n nbias vdd vss
++ coarse_comparator
+xcoarse4 vhp vhn t32 vcmr cp4 cn4 caz_b ctrk_b cgate_cm cgate_p cgate_n nbias vdd vss
++ coarse_comparator
+xcoarse5 vhp vhn t40 vcmr cp5 cn5 caz_b ctrk_b cgate_cm cgate_p cgate_n nbias vdd vss
++ coarse_comparator
+xcoarse6 vhp vhn t48 vcmr cp6 cn6 caz_b ctrk_b cgate_cm cgate_p cgate_n nbias vdd vss
++ coarse_comparator
+xcoarse7 vhp vhn t56 vcmr cp7 cn7 caz_b ctrk_b cgate_cm cgate_p cgate_n nbias vdd vss
++ coarse_comparator
 xclatch1 cp1 cn1 strobe_c cd1 cdn1 vdd vss latch
 xclatch2 cp2 cn2 strobe_c cd2 cdn2 vdd vss latch
 xclatch3 cp3 cn3 strobe_c cd3 cdn3 vdd vss latch
@@ -79,6 +84,39 @@ xflatch_b7 bp7 bn7 stb_b fb7 fbb7 vdd vss latch
 xflatch_b8 bp8 bn8 stb_b fb8 fbb8 vdd vss latch
 xflatch_b9 bp9 bn9 stb_b fb9 fbb9 vdd vss latch
 xflatch_b10 bp10 bn10 stb_b fb10 fbb10 vdd vss latch
+
+* Balance the latches' unused outputs
+* A latch reads its load difference as offset, so each unused output carries what its
+* used side drives: a register input (about 2.6 fF) or an encoder input and port (5 fF).
+xbalance_c1 cdn1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xbalance_c2 cdn2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xbalance_c3 cdn3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xbalance_c4 cdn4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xbalance_c5 cdn5 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xbalance_c6 cdn6 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xbalance_c7 cdn7 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xbalance_a0 fab0 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xbalance_a1 fab1 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xbalance_a2 fab2 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xbalance_a3 fab3 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xbalance_a4 fab4 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xbalance_a5 fab5 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xbalance_a6 fab6 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xbalance_a7 fab7 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xbalance_a8 fab8 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xbalance_a9 fab9 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xbalance_a10 fab10 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xbalance_b0 fbb0 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xbalance_b1 fbb1 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xbalance_b2 fbb2 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xbalance_b3 fbb3 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xbalance_b4 fbb4 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xbalance_b5 fbb5 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xbalance_b6 fbb6 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xbalance_b7 fbb7 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xbalance_b8 fbb8 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xbalance_b9 fbb9 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xbalance_b10 fbb10 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
 
 * Wire estimates: held signal across both flashes, lines, VCMR, and the long control nets
 cw_vhp vhp vss 30f

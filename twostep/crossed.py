@@ -1,0 +1,99 @@
+"""Crossed-corner record: the values of a sweep, one column a corner."""
+
+import csv
+import sys
+import tomllib
+
+HEADER = """# Crossed corners
+
+This file is written by `make crossed` (`python3 -m twostep.crossed`) from the sweep
+that `sweeps/crossed.toml` defines, and is not edited by hand. Each block's shortest
+testbench runs once at the crossings that the supply and temperature ranges allow,
+outside CI, on the schematic with nominal devices (no mismatch draws). A row's status
+is the one that the sign-off command printed for its worst corner.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_low_hot | ss | 1.62 V | 85 C | high |
+| ss_high_cold | ss | 1.98 V | -40 C | high |
+| ff_low_hot | ff | 1.62 V | 85 C | low |
+| ff_high_cold | ff | 1.98 V | -40 C | low |
+| ss_passives_low | ss | 1.62 V | -40 C | low |
+| ff_passives_high | ff | 1.98 V | 85 C | high |
+"""
+
+
+def read_values(path):
+    """Rows of values.csv as {row: {corner: value}} with the row order kept."""
+    table = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = {"row", "where", "value"} - set(reader.fieldnames or [])
+        if missing:
+            raise ValueError(f"{path}: no column {', '.join(sorted(missing))}")
+        for line in reader:
+            value = float(line["value"])
+            table.setdefault(line["row"], {})[line["where"]] = value
+    if not table:
+        raise ValueError(f"{path}: no values")
+    return table
+
+
+def row_names(config):
+    """{about: name} of every row of a configuration and the files it includes."""
+    names = {}
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    if "include" in data:
+        names.update(row_names(data["include"]))
+    for row in data.get("spec", []):
+        names[row["about"]] = row["name"]
+    return names
+
+
+def read_status(path, names):
+    """{row name: (limit, unit, status)} from table.md, whose first column is each row's about."""
+    rows = {}
+    with open(path) as handle:
+        for line in handle:
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) != 8 or cells[0] in ("Row", "---"):
+                continue
+            if cells[0] not in names:
+                raise ValueError(f"{path}: no row is about '{cells[0]}'")
+            rows[names[cells[0]]] = (cells[1], cells[3], cells[7])
+    if not rows:
+        raise ValueError(f"{path}: no rows")
+    return rows
+
+
+def render(values, status, corners):
+    lines = [HEADER, "| Row | Limit | Unit | " + " | ".join(corners) + " | Status |",
+             "|---|---|---|" + "---|" * len(corners) + "---|"]
+    for name, (limit, unit, state) in status.items():
+        by_corner = values.get(name, {})
+        cells = [f"{by_corner[corner]:.4g}" if corner in by_corner else "no value" for corner in corners]
+        lines.append(f"| {name} | {limit} | {unit} | " + " | ".join(cells) + f" | {state} |")
+    missing = set(values) - set(status)
+    if missing:
+        raise ValueError(f"values without a status: {', '.join(sorted(missing))}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: python3 -m twostep.crossed SPEC_FOLDER")
+    folder = argv[1]
+    names = row_names("sweeps/crossed.toml")
+    corners = ["ss_low_hot", "ss_high_cold", "ff_low_hot", "ff_high_cold", "ss_passives_low", "ff_passives_high"]
+    print(f"crossed: reading {folder}", file=sys.stderr)
+    values = read_values(f"{folder}/values.csv")
+    sys.stdout.write(render(values, read_status(f"{folder}/table.md", names), corners))
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (OSError, ValueError, KeyError) as error:
+        print(f"crossed: {error}", file=sys.stderr)
+        sys.exit(1)
