@@ -144,42 +144,42 @@ xrgb14 gb13 gb14 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=24 m=24
 xrgb15 gb14 gb15 vss sky130_fd_pr__res_high_po w=5.73 l=3.4 mult=24 m=24
 
 * gain switches
-* Each switch stays under 0.1% of the string at every corner. PMOS 4200 um is about
-* 2.5 ohm at ss_cold, NMOS 540 um about 1.9 ohm at ff_hot.
+* Each switch stays under 0.1% of the string at every corner, the crossed ones included.
+* PMOS 4830 um is about 2.2 ohm at ss_cold, NMOS 620 um about 1.7 ohm at ff_hot.
 * The common node of each group is REFP or REFN, so the large drain capacitance sits on
 * the reference and not on a ladder node.
-xpg0 gt15 gsb0 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
-xng0 gb15 gs0 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
-xpg1 gt14 gsb1 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
-xng1 gb14 gs1 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
-xpg2 gt13 gsb2 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
-xng2 gb13 gs2 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
-xpg3 gt12 gsb3 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
-xng3 gb12 gs3 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
-xpg4 gt11 gsb4 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
-xng4 gb11 gs4 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
-xpg5 gt10 gsb5 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
-xng5 gb10 gs5 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
-xpg6 gt9 gsb6 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
-xng6 gb9 gs6 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
-xpg7 gt8 gsb7 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
-xng7 gb8 gs7 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
-xpg8 gt7 gsb8 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
-xng8 gb7 gs8 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
-xpg9 gt6 gsb9 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
-xng9 gb6 gs9 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
-xpg10 gt5 gsb10 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
-xng10 gb5 gs10 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
-xpg11 gt4 gsb11 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
-xng11 gb4 gs11 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
-xpg12 gt3 gsb12 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
-xng12 gb3 gs12 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
-xpg13 gt2 gsb13 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
-xng13 gb2 gs13 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
-xpg14 gt1 gsb14 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
-xng14 gb1 gs14 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
-xpg15 gt0 gsb15 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=280
-xng15 gb0 gs15 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=54
+xpg0 gt15 gsb0 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=322
+xng0 gb15 gs0 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=62
+xpg1 gt14 gsb1 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=322
+xng1 gb14 gs1 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=62
+xpg2 gt13 gsb2 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=322
+xng2 gb13 gs2 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=62
+xpg3 gt12 gsb3 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=322
+xng3 gb12 gs3 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=62
+xpg4 gt11 gsb4 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=322
+xng4 gb11 gs4 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=62
+xpg5 gt10 gsb5 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=322
+xng5 gb10 gs5 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=62
+xpg6 gt9 gsb6 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=322
+xng6 gb9 gs6 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=62
+xpg7 gt8 gsb7 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=322
+xng7 gb8 gs7 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=62
+xpg8 gt7 gsb8 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=322
+xng8 gb7 gs8 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=62
+xpg9 gt6 gsb9 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=322
+xng9 gb6 gs9 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=62
+xpg10 gt5 gsb10 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=322
+xng10 gb5 gs10 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=62
+xpg11 gt4 gsb11 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=322
+xng11 gb4 gs11 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=62
+xpg12 gt3 gsb12 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=322
+xng12 gb3 gs12 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=62
+xpg13 gt2 gsb13 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=322
+xng13 gb2 gs13 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=62
+xpg14 gt1 gsb14 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=322
+xng14 gb1 gs14 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=62
+xpg15 gt0 gsb15 refp refp sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=322
+xng15 gb0 gs15 refn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=62
 
 * Offset trim moves VCMR instead of the ladder. Every threshold is V(tap) - VCMR, so the
 * effect is the same, and no offset switch carries the ladder current. The divider is
