@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit tools machine signoff convert clock ramp crossed clean
+.PHONY: all test unit tools machine signoff convert clock ramp crossed crossed-doc clean
 
 all: test
 
@@ -51,10 +51,15 @@ ramp:
 CROSSED_BENCHES := startup th_settle clock ladder_trim line_settle coarse_decide latch_offset fine_array stability vcmr_load convert
 CROSSED_CORNERS := ss_low_hot,ss_high_cold,ff_low_hot,ff_high_cold,ss_passives_low,ff_passives_high
 JOBS ?= 8
+CROSSED_RERUNS ?=
 
 crossed: machine
 	-signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 --out build/crossed -j $(JOBS)
-	$(PYTHON) -m twostep.crossed build/crossed/spec > doc/crossed_corners.md
+	$(MAKE) crossed-doc
+
+# Rewrite the record, with the spec folders of benches rerun after a fix in CROSSED_RERUNS
+crossed-doc:
+	$(PYTHON) -m twostep.crossed build/crossed/spec $(CROSSED_RERUNS) > doc/crossed_corners.md
 
 clean:
 	rm -rf build spec

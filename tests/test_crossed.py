@@ -64,3 +64,17 @@ def test_an_unknown_row_or_an_orphan_value_fails(tmp_path):
     with pytest.raises(ValueError):
         crossed.render(crossed.read_values(folder / "values.csv"), crossed.read_status(folder / "table.md", NAMES),
                        ["ss_low_hot"])
+
+
+def test_a_rerun_adds_a_second_line_under_its_row(tmp_path):
+    first = write(tmp_path, VALUES, TABLE)
+    again = tmp_path / "again"
+    again.mkdir()
+    write(again, "row,where,value,unit,netlist\nth_settle,ss_low_hot,0.09,mV,schematic\n",
+          TABLE.splitlines()[0] + "\n" + TABLE.splitlines()[1] + "\n" + TABLE.splitlines()[2] + "\n")
+    text = crossed.render(crossed.read_values(first / "values.csv"), crossed.read_status(first / "table.md", NAMES),
+                          ["ss_low_hot"],
+                          [(crossed.read_values(again / "values.csv"), crossed.read_status(again / "table.md", NAMES))])
+    lines = text.splitlines()
+    at = lines.index("| th_settle | at most 1.6 | mV | 0.13 | met on the schematic |")
+    assert lines[at + 1] == "| th_settle (rerun) | at most 1.6 | mV | 0.09 | met on the schematic |"

@@ -32,23 +32,9 @@ def rising_edges(time, values):
     level = max(values) / 2
     if level <= 0:
         raise ValueError("the clock never rises")
-    edges = []
-    for index in range(1, len(time)):
-        if values[index - 1] < level <= values[index]:
-            share = (level - values[index - 1]) / (values[index] - values[index - 1])
-            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
-    return edges
+    return waveform.crossings(time, values, level, rising=True)
 
 
-def value_at(time, values, when):
-    if not time[0] <= when <= time[-1]:
-        raise ValueError(f"no sample at {when:.4g} s")
-    for index in range(1, len(time)):
-        if time[index] >= when:
-            span = time[index] - time[index - 1]
-            share = (when - time[index - 1]) / span if span else 1.0
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    raise ValueError(f"no sample at {when:.4g} s")
 
 
 def expected(top, above, comparator):
@@ -67,15 +53,15 @@ def decision_errors(time, columns, warmup=WARMUP):
         decided_at = edges[sample + 1]
         if decided_at + READ_DELAY > time[-1]:
             break
-        top = value_at(time, columns["top"], decided_at - LEVEL_LEAD) > 0.5
-        above = value_at(time, columns["sign"], decided_at - LEVEL_LEAD) > 0
+        top = waveform.value_at(time, columns["top"], decided_at - LEVEL_LEAD) > 0.5
+        above = waveform.value_at(time, columns["sign"], decided_at - LEVEL_LEAD) > 0
         watched = 7 if top else 1
-        preamp = (value_at(time, columns[f"cp{watched}"], decided_at)
-                  - value_at(time, columns[f"cn{watched}"], decided_at))
+        preamp = (waveform.value_at(time, columns[f"cp{watched}"], decided_at)
+                  - waveform.value_at(time, columns[f"cn{watched}"], decided_at))
         print(f"sample {sample}: {'top' if top else 'bottom'} {'above' if above else 'below'}, "
               f"comparator {watched} preamplifier {1000 * preamp:+.2f} mV at the strobe")
         for comparator in range(1, 8):
-            out = value_at(time, columns[f"cd{comparator}"], decided_at + READ_DELAY) > logic
+            out = waveform.value_at(time, columns[f"cd{comparator}"], decided_at + READ_DELAY) > logic
             if out != bool(expected(top, above, comparator)):
                 errors += 1
                 print(f"sample {sample}: comparator {comparator} gave {int(out)}, "

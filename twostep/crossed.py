@@ -6,11 +6,14 @@ import tomllib
 
 HEADER = """# Crossed corners
 
-This file is written by `make crossed` (`python3 -m twostep.crossed`) from the sweep
-that `sweeps/crossed.toml` defines, and is not edited by hand. Each block's shortest
+This file is written by `python3 -m twostep.crossed` (`make crossed`, or `make
+crossed-doc` with reruns) from the sweep that `sweeps/crossed.toml` defines, and is
+not edited by hand. Each block's shortest
 testbench runs once at the crossings that the supply and temperature ranges allow,
 outside CI, on the schematic with nominal devices (no mismatch draws). A row's status
-is the one that the sign-off command printed for its worst corner.
+is the one that the sign-off command printed for its worst corner. A row that was run
+again after a fix has a second line, marked rerun, from that later run, and
+doc/failures.md gives the cause and the fix.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -67,28 +70,39 @@ def read_status(path, names):
     return rows
 
 
-def render(values, status, corners):
+def render(values, status, corners, reruns=()):
+    """The table; reruns is a list of (values, status) from later runs of some rows."""
     lines = [HEADER, "| Row | Limit | Unit | " + " | ".join(corners) + " | Status |",
              "|---|---|---|" + "---|" * len(corners) + "---|"]
-    for name, (limit, unit, state) in status.items():
-        by_corner = values.get(name, {})
-        cells = [f"{by_corner[corner]:.4g}" if corner in by_corner else "no value" for corner in corners]
-        lines.append(f"| {name} | {limit} | {unit} | " + " | ".join(cells) + f" | {state} |")
-    missing = set(values) - set(status)
-    if missing:
-        raise ValueError(f"values without a status: {', '.join(sorted(missing))}")
+    runs = [(values, status, "")] + [(again, state, " (rerun)") for again, state in reruns]
+    for table, states, _ in runs:
+        missing = set(table) - set(states)
+        if missing:
+            raise ValueError(f"values without a status: {', '.join(sorted(missing))}")
+    for name in status:
+        for table, states, mark in runs:
+            if name not in states:
+                continue
+            limit, unit, state = states[name]
+            by_corner = table.get(name, {})
+            cells = [f"{by_corner[corner]:.4g}" if corner in by_corner else "no value" for corner in corners]
+            lines.append(f"| {name}{mark} | {limit} | {unit} | " + " | ".join(cells) + f" | {state} |")
     return "\n".join(lines) + "\n"
 
 
 def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: python3 -m twostep.crossed SPEC_FOLDER")
+    if len(argv) < 2:
+        raise SystemExit("usage: python3 -m twostep.crossed SPEC_FOLDER [RERUN_FOLDER ...]")
     folder = argv[1]
     names = row_names("sweeps/crossed.toml")
     corners = ["ss_low_hot", "ss_high_cold", "ff_low_hot", "ff_high_cold", "ss_passives_low", "ff_passives_high"]
     print(f"crossed: reading {folder}", file=sys.stderr)
     values = read_values(f"{folder}/values.csv")
-    sys.stdout.write(render(values, read_status(f"{folder}/table.md", names), corners))
+    reruns = []
+    for again in argv[2:]:
+        print(f"crossed: reading the rerun in {again}", file=sys.stderr)
+        reruns.append((read_values(f"{again}/values.csv"), read_status(f"{again}/table.md", names)))
+    sys.stdout.write(render(values, read_status(f"{folder}/table.md", names), corners, reruns))
 
 
 if __name__ == "__main__":

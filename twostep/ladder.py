@@ -13,25 +13,8 @@ COLUMNS = ["sweep", "index", "t1", "t63", "vcmr", "refp", "refn", "top_switch", 
 EDGE_LEAD = 0.3e-9
 
 
-def edges(time, values, level, rising):
-    found = []
-    for index in range(1, len(time)):
-        before, after = values[index - 1], values[index]
-        if (before < level <= after) if rising else (before > level >= after):
-            share = (level - before) / (after - before)
-            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
-    return found
 
 
-def value_at(time, values, when):
-    if not time[0] <= when <= time[-1]:
-        raise ValueError(f"no sample at {when:.4g} s")
-    for index in range(1, len(time)):
-        if time[index] >= when:
-            span = time[index] - time[index - 1]
-            share = (when - time[index - 1]) / span if span else 1.0
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    raise ValueError(f"no sample at {when:.4g} s")
 
 
 def front_end_gain(time, columns):
@@ -41,8 +24,8 @@ def front_end_gain(time, columns):
     difference just before it ends.
     """
     level = max(columns["hld"]) / 2
-    starts = edges(time, columns["hld"], level, rising=True)
-    ends = edges(time, columns["hld"], level, rising=False)
+    starts = waveform.crossings(time, columns["hld"], level, rising=True)
+    ends = waveform.crossings(time, columns["hld"], level, rising=False)
     holds = {}
     for start in starts:
         later = [end for end in ends if end > start]
@@ -52,8 +35,8 @@ def front_end_gain(time, columns):
         after = later[0] - EDGE_LEAD
         if before < time[0]:
             continue
-        applied = value_at(time, columns["inp"], before) - value_at(time, columns["inn"], before)
-        held = value_at(time, columns["vhp"], after) - value_at(time, columns["vhn"], after)
+        applied = waveform.value_at(time, columns["inp"], before) - waveform.value_at(time, columns["inn"], before)
+        held = waveform.value_at(time, columns["vhp"], after) - waveform.value_at(time, columns["vhn"], after)
         holds[applied > 0] = (applied, held)
     if len(holds) != 2:
         raise ValueError("the record needs a hold phase of each input sign")

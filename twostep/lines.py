@@ -18,7 +18,7 @@ def settle_error(time, columns, edges_ns=SELECT_EDGES_NS, early_ns=EARLY_NS, lat
         early, late = (edge + early_ns) * 1e-9, (edge + late_ns) * 1e-9
         for name in LINES:
             values = columns[name]
-            error = abs(ladder.value_at(time, values, early) - ladder.value_at(time, values, late))
+            error = abs(waveform.value_at(time, values, early) - waveform.value_at(time, values, late))
             worst = max(worst, error)
     return worst
 

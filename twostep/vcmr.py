@@ -12,26 +12,8 @@ CYCLES = 3
 REST_RANGE = (0.6, 0.9)
 
 
-def crossings(time, values, level, rising):
-    """Times at which `values` crosses `level` in one direction, by linear interpolation."""
-    found = []
-    for index in range(1, len(time)):
-        before, after = values[index - 1], values[index]
-        if (before < level <= after) if rising else (before > level >= after):
-            share = (level - before) / (after - before)
-            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
-    return found
 
 
-def value_at(time, values, when):
-    if not time[0] <= when <= time[-1]:
-        raise ValueError(f"no sample at {when:.4g} s")
-    for index in range(1, len(time)):
-        if time[index] >= when:
-            span = time[index] - time[index - 1]
-            share = (when - time[index - 1]) / span if span else 1.0
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    raise ValueError(f"no sample at {when:.4g} s")
 
 
 def mean_between(time, values, start, stop):
@@ -50,14 +32,14 @@ def instants(time, columns, cycles=CYCLES):
     if swing <= 0:
         raise ValueError("the track clock never rises")
     half = swing / 2
-    track_ends = [t for t in crossings(time, columns["trk"], half, rising=False) if t > QUIET_END]
+    track_ends = [t for t in waveform.crossings(time, columns["trk"], half, rising=False) if t > QUIET_END]
     strobes = sorted(t for name in ("stb_a", "stb_b")
-                     for t in crossings(time, columns[name], half, rising=True) if t > QUIET_END)
+                     for t in waveform.crossings(time, columns[name], half, rising=True) if t > QUIET_END)
     if len(track_ends) < cycles or len(strobes) < cycles:
         raise ValueError(f"{len(track_ends)} track ends and {len(strobes)} strobes, need {cycles} of each")
     vcmr = columns["vcmr"]
-    at_track_end = [value_at(time, vcmr, t) for t in track_ends[-cycles:]]
-    at_strobe = [value_at(time, vcmr, t) for t in strobes[-cycles:]]
+    at_track_end = [waveform.value_at(time, vcmr, t) for t in track_ends[-cycles:]]
+    at_strobe = [waveform.value_at(time, vcmr, t) for t in strobes[-cycles:]]
     return sum(at_track_end) / cycles, sum(at_strobe) / cycles
 
 
