@@ -126,3 +126,158 @@ covers a case yet, the row says so.
        trim procedure's unit tests, and the trim bench, which applies
        nonzero codes. The model comparison at nonzero codes waits for the
        model.
+
+Repairs after the first build
+-----------------------------
+
+The first build converted at typical and failed at ss_cold. The repairs below
+come from probing its netlists and from runs of its testbenches. The plan's
+revision was reviewed again before the repairs, which added R1 to R5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The fine-array reset switches (pfet_01v8 3/0.15) measured 156 to
+       323 kohm near 0.95 V at ss_cold, so the plates kept the 0.18 V hold
+       kick and codes far from mid-scale were off by up to 5 LSB.
+     - blocking
+     - pfet_01v8_lvt 3/0.35 reset switches, with the straight poly branches
+       matched to them again.
+     - The row ``autozero_residual`` (held input at -33 and +33 LSB, at most
+       1.3 mV, every corner) and the crossed-corner sweep.
+   * - F2
+     - After the first reset, vlatch recovered at 1.4 mV/ns (5 uA into
+       1 pF) and sat near 0.33 V for 300 ns, where the latches did not fire.
+     - blocking
+     - vlatch is driven by an LVT follower from a diode reference, so it
+       sources the reset charge and sinks the latch kicks. The reset
+       switches' n-wells sit on vbias, so idle plates no longer drift to VDD.
+     - The ``bias_startup`` row (nbias, VB, VCMR, vbias and vlatch) and the
+       ``bias_recovery`` and ``fine_bias_recovery_pct`` rows. vbias still
+       alternates by about 4% from cycle to cycle, so both recovery rows are
+       unmet and stand in the pending list.
+   * - F3
+     - Most fine latches had not decided 1 ns after their strobe, while the
+       array's lines opened 0.15 ns and its coupling reset closed 0.73 ns
+       after it.
+     - serious
+     - Not fixed. Holding the lines past the decision would push the coarse
+       register load past 1.5 ns, so the latch must become faster.
+     - The row ``latch_decision_margin_ns`` (at least 0.2 ns for a 0.1 LSB
+       input, every corner), unmet and in the pending list.
+   * - F4
+     - The comparators' VCMR switches draw signal-dependent charge from a
+       divider tap behind a switch, which moved every threshold by about one
+       LSB at tt.
+     - serious
+     - A VCMR buffer (feedback loop with its own stability figure), fed by a
+       switch tree that selects the OFFSET tap and carries no current.
+     - The rows ``vcmr_input_shift`` (unmet at ss_cold, 1.97 mV, in the
+       pending list) and ``vcmr_load_shift`` of the vcmr_load bench, the
+       ``autozero_stability`` row, and ``function_tt``.
+   * - F5
+     - The bootstrapped input switch and bottom-plate short reached 2.02 V
+       across the oxide at ff_hot.
+     - serious
+     - Boost capacitors sized so that no gate exceeds 1.98 V against its
+       channel.
+     - The rows ``gate_stress`` of the convert bench and
+       ``coarse_gate_stress`` of the coarse_decide bench, every corner.
+   * - F6
+     - The follower p-wells in deep n-well and the matrix wells load VHP, VHN
+       and two ladder taps, but had no junction in the schematic.
+     - minor
+     - Each well junction with its estimated area. The kit's well diodes stop
+       ngspice, so the junction is that of a minimum MOSFET held off inside
+       the well (doc/failures.md).
+     - Every core bench (the junctions are in source_follower and
+       switch_matrix).
+   * - F7
+     - The fine-array benches passed at ss_cold with lines from 500 ohm,
+       VCMR from 50 ohm, nbias ideal and the held input at the line level,
+       while the whole converter failed.
+     - serious
+     - Block benches drive lines through the ladder and matrix, VCMR and
+       nbias from their own cells, with the held input far from the lines.
+     - The fine_offset, line_settle and fine-array benches.
+   * - F8
+     - The fine preamplifier gain fell to 6.0 at ff_hot and changed by up to
+       15% across its own common-mode step, against 8 and 5% in the plan.
+     - serious
+     - 200 fF coupling capacitors. The gain is 10.5 at tt, but about 7.6 at
+       ff_hot, and the change is 5.5% at tt.
+     - The rows ``fine_gain`` and ``fine_gain_change_pct`` of the fine_offset
+       bench, unmet and in the pending list.
+   * - F9
+     - A latch output between 30% and 70% of the supply at the encoder's edge
+       was only noted and then sliced into a code.
+     - serious
+     - Such outputs are counted and the count must be zero.
+     - The rows ``convert_undecided``, ``sndr_undecided``,
+       ``ramp_undecided``, ``trim_undecided`` and ``overrange_undecided``.
+   * - F10
+     - Arithmetic inside decks (residual statistics, loop gain, clock gaps,
+       trim steps, a typed-in front-end gain) had no tests.
+     - minor
+     - The arithmetic is in the measurement package with known-answer tests.
+     - ``make unit``.
+   * - F11
+     - On a fresh machine ``make test`` stopped with "No module named
+       pytest".
+     - serious
+     - The Makefile installs what it runs.
+     - ``.ci/run`` in a clean clone with an empty HOME.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An overrange window on nominal thresholds, before trim, reports one
+       LSB for a uniform 1.5 LSB shift however late the coarse comparator
+       fires.
+     - serious
+     - Trim first, find each coarse transition by bisection on the coarse
+       output, and convert 0.1 LSB on either side.
+     - The overrange bench (row ``overrange``).
+   * - R2
+     - A level beside a coarse transition converted in one array only hides
+       the other array's excursion.
+     - serious
+     - Every level beside a transition is converted in both arrays.
+     - The overrange bench.
+   * - R3
+     - 1,500 instances at 188 timepoints a cycle cost about 9.5 s a cycle,
+       not 7.
+     - serious
+     - A budget of 140 timepoints a cycle, and searches inside one
+       transient.
+     - The instance, timepoint and CPU figures that the core benches print,
+       recorded in the README.
+   * - R4
+     - A VCMR that sits 13 mV low at both input ends passes a rule on its
+       difference alone.
+     - serious
+     - VCMR also within 3.3 mV of its unloaded level.
+     - The row ``vcmr_load_shift``.
+   * - R5
+     - Binary-weighted gain segments give steps of 0.45 and 0.56 LSB, and a
+       switch tree puts four switches in series with the string.
+     - serious
+     - Only OFFSET loses its one-hot decoder. GAIN keeps it.
+     - The ``trim_gain_step_*`` rows of the ladder_trim bench.

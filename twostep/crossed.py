@@ -13,7 +13,8 @@ testbench runs once at the crossings that the supply and temperature ranges allo
 outside CI, on the schematic with nominal devices (no mismatch draws). A row's status
 is the one that the sign-off command printed for its worst corner. A row that was run
 again after a fix has a second line, marked rerun, from that later run, and
-doc/failures.md gives the cause and the fix.
+doc/failures.md gives the cause and the fix. The findings below the table are
+written by hand in sweeps/crossed_findings.md.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -43,28 +44,33 @@ def read_values(path):
 
 
 def row_names(config):
-    """{about: name} of every row of a configuration and the files it includes."""
+    """{about: [names]} of every row of a configuration and the files it includes, in order."""
     names = {}
     with open(config, "rb") as handle:
         data = tomllib.load(handle)
     if "include" in data:
-        names.update(row_names(data["include"]))
+        for about, listed in row_names(data["include"]).items():
+            names.setdefault(about, []).extend(listed)
     for row in data.get("spec", []):
-        names[row["about"]] = row["name"]
+        names.setdefault(row["about"], []).append(row["name"])
     return names
 
 
 def read_status(path, names):
-    """{row name: (limit, unit, status)} from table.md, whose first column is each row's about."""
+    """{row name: (limit, unit, status)} from table.md, whose first column is each row's about.
+
+    Rows that share an about text appear in the order of the configuration.
+    """
     rows = {}
+    waiting = {about: list(listed) for about, listed in names.items()}
     with open(path) as handle:
         for line in handle:
             cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
             if len(cells) != 8 or cells[0] in ("Row", "---"):
                 continue
-            if cells[0] not in names:
-                raise ValueError(f"{path}: no row is about '{cells[0]}'")
-            rows[names[cells[0]]] = (cells[1], cells[3], cells[7])
+            if not waiting.get(cells[0]):
+                raise ValueError(f"{path}: no row left that is about '{cells[0]}'")
+            rows[waiting[cells[0]].pop(0)] = (cells[1], cells[3], cells[7])
     if not rows:
         raise ValueError(f"{path}: no rows")
     return rows
@@ -103,6 +109,8 @@ def main(argv):
         print(f"crossed: reading the rerun in {again}", file=sys.stderr)
         reruns.append((read_values(f"{again}/values.csv"), read_status(f"{again}/table.md", names)))
     sys.stdout.write(render(values, read_status(f"{folder}/table.md", names), corners, reruns))
+    with open("sweeps/crossed_findings.md") as handle:
+        sys.stdout.write("\n" + handle.read())
 
 
 if __name__ == "__main__":

@@ -10,6 +10,10 @@ Each entry gives what failed, its cause and the fix. Figures come from the schem
 
 **Coarse register loaded 1.75 ns after the strobe at ss_cold.** The array chain starts from a flip-flop and runs later than the strobe chain, so the load, which follows the array chain, exceeded the 1.5 ns budget. Fix: the coarse strobe (and the early track edge) were moved two slow stages later, which also brings the coarse strobe within 0.13 ns of the fine sampling instant. The load now comes 1.44 ns after the strobe at ss_cold.
 
+**The register and clock flip-flops cost 18 and 20 devices each.** The transmission-gate master-slave flip-flops with local clock inverters made the coarse register 126 devices. Fix: true single-phase clock flip-flops of eleven devices with both outputs, which hold their dynamic nodes only while the load clock is low (under 1 ns a cycle). The end subranges take the register outputs directly. The coarse register and decode went from 178 to 121 devices and the clock generator from 228 to 210, with the same codes on the convert bench at tt and every clock row still met at tt, ss_cold and ff_hot.
+
+**The array B chain started before the array A chain.** The single-phase clock flip-flop gave qb one stage ahead of q, where the old flip-flop gave it one stage after, so array B's lines opened earlier against its strobe. At ff, 1.98 V, -40 C the strobe-to-lines gap fell to 0.096 ns against 0.1 ns. Fix: qb is taken from an inverter after q. The gap is at least 0.104 ns at all nine corners.
+
 ## Track-and-hold, followers and bias
 
 **The NMOS-degenerated bias core lacked headroom.** A PMOS unit (w=4, l=1) needs 1.35 V at ss_cold, which leaves about 0.17 V for a degenerated NMOS at 1.62 V. Fix: the degeneration resistor (about 3.5 kohm, K = 4) was moved to the PMOS side.
@@ -32,6 +36,10 @@ Each entry gives what failed, its cause and the fix. Figures come from the schem
 
 **An operating point taken in hold left the top plates floating** in the settling testbench and kicked vb by 0.4 V. Fix: the testbench starts inside a track phase and runs one warm-up cycle.
 
+**The kit's well diodes stop the simulator.** The follower p-wells in deep n-well and the matrix wells were given the kit's pw2nd and pw2dn diodes. ngspice then stopped with a time step too small, first in the follower bench and then in the whole core, and a lone diode behind 200 ohm stopped the same way on a 100 ps edge, with or without KLU. Both models carry a series resistance of about 1e-9 ohm, which leaves an internal node with a time constant near 1e-22 s. Fix: each well junction is the drain and source junction of a minimum MOSFET held off inside that well (gate and body on the well, drain and source on the other side of the junction), with its area set to the estimated well capacitance (about 60 fF on VHP and VHN, 0.4 pF on t16 and 0.2 pF on t48).
+
+**Split fingers were no longer needed for mismatch.** The follower, its sinks and the replica were written as separate instances so that each drew its own mismatch. The kit scales a group's mismatch by mult, so each group is now one instance with m and mult equal, which took the followers from 42 instances to 14.
+
 ## Reference ladder, trim and switch matrix
 
 **A 20 kohm string could not settle the lines.** line_settle was 4.3 LSB at ss_cold, because the eleven lines of one array draw their charge from the same region of the ladder, which recovers with about 5 kohm times 2 pF. Strings of 5.3 and 3.4 kohm gave about 0.2 and 0.089 LSB. Fix: each main segment is eight unit resistors in parallel, a 2.5 kohm string at 0.4 mA. The error is now 0.031 LSB at ss_cold.
@@ -44,7 +52,17 @@ Each entry gives what failed, its cause and the fix. Figures come from the schem
 
 **The NMOS gain switch reached 0.1001% of the string at ff_hot,** where its resistance rises with temperature while the low-corner resistors shrink the string. Fix: widened to 540 um, now 0.082%.
 
+**The gain switches reached 0.108% of the string at crossed corners.** At ss with low resistors (1.62 V, -40 C) and at ff, 1.62 V, 85 C with low resistors, a shorter string and a weaker switch met. Fix: both gain switch groups are 15% wider (PMOS 4830 um, NMOS 620 um), at most 0.094% at all nine corners.
+
 **The unit resistor came out at 212 ohm, not 262.** The kit model has one 59 ohm head, not two. Fix: l = 3.4 um, which gives 265 ohm.
+
+**The OFFSET select inverters floated.** The ladder's supply was its 105th port, and ngspice read the internal node as the literal `{vdd}`, so the tree selected nothing and VCMR came out at 3 mV. Fix: the supplies are the ladder's first ports.
+
+**The first VCMR buffer had an 8.8 mV offset that moved with the supply.** It was an NMOS follower inside a loop gain of 57, and its mirror drains sat 0.3 V apart. Fix: a two-stage amplifier whose PMOS output runs at the mirror's current density, with an offset of -0.5 to -0.6 mV at every corner and a loop gain of 370 to 530.
+
+**VCMR came back high at the end of the coarse track phase.** With 10 pF of decoupling and a 27 MHz loop, the loop restores the average, so the area of each kick returned as an overshoot still 2 mV high when the capacitors left VCMR. Fix: a 0.6 mA output stage, 1.8 pF of decoupling and a loop of 40 to 67 MHz. At ss_cold the input shift is still 1.97 mV against 1.3 mV, after three buffers (10 pF and 0.3 mA, 1.69 mV at tt; 3.6 pF with a 0.45 pF Miller capacitor, 3.09 mV at ss_cold; 1.8 pF with 0.37 pF, 1.97 mV at ss_cold). A smaller Miller capacitor left only about 60 degrees of phase margin at ff_hot.
+
+**The shared coarse bootstrap loaded VCMR.** Charging its boost capacitor from VCMR shifted VCMR by 3.65 mV. Fix: the boost capacitor charges from a copy of the buffer's output stage on the same drive node (vcmr_lift), which carries no threshold.
 
 ## Fine array, latch and coarse comparator
 
@@ -68,23 +86,50 @@ Each entry gives what failed, its cause and the fix. Figures come from the schem
 
 **A first double-injection loop-gain measurement gave a non-physical phase.** Fix: an L/C break that drives a copy of the gate load.
 
+**The coarse flash cost 39 devices a comparator.** Each comparator had its own four bootstrap generators and control inverters. Fix: one generator each for the held plus and minus sides and the track switches, shared by all seven comparators (coarse_driver), and tap and VCMR sides built alike (a lifted LVT NMOS beside a PMOS on trk_b), so that the charge injected when track ends splits the same way on both. The flash went from 273 to 110 devices.
+
+**A coarse latch held its previous decision in the comparator bench.** The latch takes its outputs straight from the cross-coupled drains, and the bench loaded only one of them. Fix: equal loads on both outputs, in the benches and in the core, where each unused latch output carries a MIM load equal to what the used one drives.
+
+**The coarse testbench ran at about 30 Newton iterations a timepoint.** Behavioural sources built the held levels from the ladder taps, and 30 ns took 496 s. Fix: PWL levels set from the operating point with alter.
+
+**The loop-gain figure read 180 degrees for the VCMR buffer at 1 kHz.** The common-mode error makes H slightly above 1 at low frequency, so H/(1 - H) flips sign. Fix: the margin is taken only from the phase at the unity crossing, so an inverted loop shows as a negative margin.
+
+**Idle plates dumped on vbias at the first reset.** With the n-wells of the reset switches on VDD, the floating plates of the array that starts in compare sat near 1.58 V, and the first reset lifted vbias by 0.4 V for over 150 ns (25% off at tt, 48% at ss_cold). Fix: the reset switches' n-wells sit on vbias. The first-reset error fell to 5% at tt and 17% at ss_cold, which still misses the 1% recovery rule.
+
+**Bias-switch charge lifted vbias.** When auto-zero ended, 22 bias switches 3 um wide lifted vbias by about 90 mV, and the 25 kohm foot let it recover slowly. Fix: 1 um bias switches and 40 uA over half the foot. Each reset still dumps the plates' common-mode charge on vbias, which recovers with about 50 ns, so vbias alternates by about 4% from cycle to cycle. A driver of low impedance is needed and is not built.
+
+**vlatch sat 0.35 V low after the first reset.** A 10 uA source behind 1 pF could not charge the floating latch inputs, about 7 pF. Fix: an LVT follower from a diode reference drives vlatch, which now recovers in about 10 ns.
+
+**The latches read their load difference as offset.** Without output inverters, a latch's outputs are its regenerative nodes, and a 5 fF load on one side only moved the trip point by 8 to 10 mV. Fix: both outputs of every latch carry the same load, in the benches and in the core.
+
+**The latch decides too slowly for the array's timing.** The array's lines open 0.10 to 0.12 ns after its latch strobe, while a latch at its 0.63 V input common mode takes 1 to 2.5 ns to split its outputs by VDD/2. Holding the lines longer would push the coarse register load past its 1.5 ns limit. This is not fixed. The convert bench, whose inputs sit at code centres, gives no error from it.
+
+**The latch offset bench read kicked inputs.** Twenty latches kicked their shared inputs, so the input read at the strobe was not monotonic. Fix: the bench reads the source difference 0.3 ns before each strobe.
+
 ## Whole converter
 
 **The trim search stopped on a warning.** The first ramp run treated ngspice's "Dynamic gmin stepping failed", a warning after which true gmin stepping succeeds, as an error. Fix: the session matches only lines that start with "Error" or end a failed measure.
 
 **A mismatch draw gave a transition outside its bracket.** Near T1 the two fine arrays decide a level differently, so the second, finer round of the search found no level that reached the code. Fix: the second round widens the first round's bracket by 0.5 LSB on each side.
 
-**Every code was one low at tt.** The whole converter gave no error at tt with the first versions of the comparators. After their switches on VCMR were bootstrapped, every threshold moved up by about one LSB. With VCMR forced from a 50 ohm source in a copy of the convert bench, every code but the first (one low) came out right. Cause: a bootstrapped switch draws charge from its input node every cycle, and VCMR comes from a tap of a divider through a switch, so the comparators' charge moves it. This is not fixed yet. The fix is a VCMR that holds under this load (a buffer, or LVT switches on VCMR in place of the bootstrapped ones). function_tt still holds at 1 LSB.
+**Every code was one low at tt.** After the comparators' switches on VCMR were bootstrapped, every threshold moved up by about one LSB, and with VCMR forced from a 50 ohm source every code but the first came out right. Cause: a bootstrapped switch draws charge from its input node every cycle, and VCMR came from a divider tap behind a switch. Fix: the VCMR buffer and the separate lift supply of the coarse bootstrap. The convert bench at tt now gives no code error.
 
-**Codes are off by up to 5 LSB at ss_cold.** The coarse decisions are right, but the fine codes go wrong far from mid-scale, to -2 (no fine comparator fired) or to 8 and 9, in both arrays. Codes 30 to 33 are right. The convert bench fails the same way with the earlier comparators (which had the transmission-gate dead zone described above) and with the present ones, and also with VCMR forced from a 50 ohm source, so the VCMR loading is not its cause. The cause is not found yet. The block testbenches, which pass at ss_cold, drive the fine array from ideal sources with lines and input at the same level, so the next run to make is the fine array with its lines far from the held input at ss_cold. The rows function (at ss_cold), missing_codes, monotonic and overrange stand in the pending list for this, and gain_error and offset_error until their drift is analysed.
+**Codes were off by up to 5 LSB at ss_cold.** The coarse decisions were right, but fine codes far from mid-scale went to -2 or to 8 and 9 in both arrays, also with VCMR forced stiff. Probing the convert bench at ss_cold node by node found the differential residual ap - an at the end of auto-zero at -177 mV (0.0 mV at tt), because the pfet_01v8 3/0.15 reset switches measured 323 kohm at 0.94 V at ss_cold against 18 kohm at tt and could not remove the hold kick from the plates, and vlatch of the array that starts in compare sitting near 0.33 V for 300 ns. The block benches had passed because they drove the array from ideal sources with the held input at the line level. Fix: LVT reset switches and the vlatch follower above. The convert bench now gives at most 1 LSB at ss_cold.
 
 **Ramp runs were killed for lack of memory.** Four of the nine ramp runs of a whole sign-off run ended with signal 9. The core bench's ngspice session saved every node and kept the plot of every transient, so each process grew past 3 GB and the kernel killed the largest. Fix: the session saves only the vectors that the encoder reads and destroys each plot after it is written out.
 
-## Open budget misses
+**The first conversion of each fine array after the operating point was wrong.** At tt the first sample of a transient sometimes came back with f = -2 while its coarse decision was right, in either array, because each array's first auto-zero starts from the operating point. One coarse search took a wrong first decision and finished about 0.1 LSB off. Fix: the first two samples of every transient warm up the two arrays, and no search, figure or undecided count uses them.
 
-These miss a budget of the plan, not a row of the specification, and are not fixed yet. They come from block runs of the fine_offset testbench and of latch offset decks on the schematic.
+**Clearing the stops also cleared the saved vectors.** In ngspice, `delete all` removes the `save` entries with the `stop` entries, so the next transient saved every node. Fix: the stops of a transient stay in place, since they lie in its past, and before each new transient the bench clears the list and issues `save` again.
 
-- The fine preamplifier gain is 5.97 to 6.60 at ff_hot (budget: at least 8), and 7.88 in one tt draw.
-- The gain change across the common-mode step reaches 15.4% in one ss_cold draw (budget: 5%). The fine_offset row still holds, at 0.176 LSB worst.
-- The latch offset is 6.7 mV at 3 sigma at tt at a 0.6 V input common mode, from 20 instances of one draw (budget: 6 mV), and about 14 mV near the coarse common mode of 1.1 V. The ss_cold and ff_hot corners were not run.
-- The fine arrays draw 0.98 mA together (budget: 0.88 mA), and the source followers 1.15 mA (budget: 1.05 mA). The total power, 5.91 mW, is within the specification's 11 mW.
+**The trim search restarted the transient for every round.** Each round of DC levels ran a new transient with its own operating point, warm-up cycle and two trailing cycles. Fix: each search runs inside one transient (stop, alter, resume), with the searches and a filler sample interleaved so that the subrange changes every sample and every search alternates between the arrays. At tt the trim search gave the same T1 and T63 as the old search (-30.125 and 31.625 LSB untrimmed) in 17.6 cycles instead of 38.
+
+## Open misses
+
+These rows are not met and stand in `signoff/pending` with their figures. The figures are from block runs on the schematic.
+
+- vbias of the fine arrays alternates by about 4% from one cycle to the next (bias_recovery, fine_bias_recovery_pct), and vlatch by up to 1.3% at ss_cold.
+- The fine latches take 1 to 2.5 ns to split their outputs, while their array's lines open 0.1 ns after the strobe (latch_decision_margin_ns).
+- The latch offset is 7.4 to 8.2 mV at 3 sigma at tt against 6 mV (latch_offset).
+- The fine preamplifier gain is about 7.6 at ff_hot against 8 (fine_gain), and changes by 5.5% across its common-mode step at tt against 5% (fine_gain_change_pct).
+- VCMR moves by 1.97 mV between the two ends of the input range at ss_cold against 1.3 mV (vcmr_input_shift).
