@@ -2,18 +2,18 @@
 
 This is a 6-bit, 40 MS/s two-step subranging ADC hard macro on SKY130, for the analog front end of a microcontroller. It converts 1.0 V peak-to-peak differential at a 1.0 V input common mode from a 1.62 to 1.98 V supply over -40 to 85 C. The clock and a 1.0 V differential reference come from outside. One LSB is 15.625 mV.
 
-A bottom-plate-sampled track-and-hold drives the held signal through two nfet_01v8_lvt source followers in deep n-well into a 3-bit coarse flash and a 3-bit fine flash with 2 LSB of overrange on each side. The fine flash has two preamplifier arrays in ping-pong. Each array is auto-zeroed open-loop through cross-coupled reset switches while the other converts, so reset errors do not ripple into the next sample. Gain and offset are trimmed by two 4-bit codes in 0.5 LSB steps.
+A bottom-plate-sampled track-and-hold drives the held signal through two nfet_01v8_lvt source followers in deep n-well into a 3-bit coarse flash and a 3-bit fine flash with 2 LSB of overrange on each side. The fine flash has two preamplifier arrays in ping-pong. Each array is auto-zeroed open-loop through cross-coupled reset switches while the other converts, so reset errors do not ripple into the next sample. Every threshold is a ladder tap against VCMR, which a buffer holds under the flashes' switching load. Gain and offset are trimmed by two 4-bit codes in 0.5 LSB steps.
 
-Every circuit is a hand-written ngspice subcircuit on the PDK's devices, one block a file in `cells/`. The benches in `benches/` are plain ngspice decks. The measurement code (encoder pairing, code statistics, SNDR, the trim procedure) is the Python package `twostep/`.
+Every circuit is a hand-written ngspice subcircuit on the PDK's devices, one block a file in `cells/`. The benches in `benches/` are plain ngspice decks. The measurement code (encoder pairing, code statistics, SNDR, the trim procedure and the searches that drive the core) is the Python package `twostep/`.
 
 ```
  INP,INN --> track_hold --> source_follower x2 --> VHP,VHN ----+-----------------+
                ^  ^            (replica loop sets VB)          |                 |
  CLK --> clock_generator (phases, array controls, strobes, P)  v                 v
-                                              coarse_comparator x7       fine_array A, B
+                                 coarse_driver --> coarse_comparator x7    fine_array A, B
  REFP,REFN --> reference_ladder --- taps 8..56 ----^  + latch x7        (11 preamplifiers each)
-   GAIN[3:0] --> trim_decoder -->|  t0..t64, VCMR        |                     | + latch x11 each
-   OFFSET[3:0] -> trim_decoder ->|         |             v                     |
+   GAIN[3:0] --> trim_decoder -->|  t0..t64             |                     | + latch x11 each
+   OFFSET[3:0] --> tap tree ---> vcmr_buffer --> VCMR    v                     |
                                            +--> switch_matrix <-- coarse_logic  |
                                                   lines r0..r10 --------------> |
  outputs: C[7:1] (coarse register), FA[10:0], FB[10:0] (fine latches), P --> encoder --> D[5:0]
@@ -21,48 +21,85 @@ Every circuit is a hand-written ngspice subcircuit on the PDK's devices, one blo
 
 ## Results
 
-Every figure below comes from one whole run of `make test` (the sign-off run of `signoff/twostep.toml` that CI makes) on the schematic, since no block is drawn yet. Where a row has mismatch draws, the worst draw is given.
+The figures below come from the whole sign-off run (`signoff run signoff/twostep.toml`, as `.ci/run` calls it) of commit 037bfe0 in a clean clone with an empty HOME, on the schematic with estimated wire loads, since no block is drawn yet. Where a row has mismatch draws, the worst draw is given. The later commits widen the gain switches by 15% (a change of about 0.01 LSB in any threshold), move the clock gap arithmetic into the measurement package and update the pending list and the documents.
 
-| Row | Limit | Figure | Corners | Status |
-|---|---|---|---|---|
-| function_tt | at most 1 LSB | 1 LSB (every code one low) | tt | met |
-| function | at most 1 LSB | 1, 5, 1 LSB | tt, ss_cold, ff_hot | unmet at ss_cold |
-| missing_codes | 0 | 0, 2, 0 | tt, ss_cold, ff_hot | unmet at ss_cold |
-| monotonic | 0 down steps | 0, 10, 0 | tt, ss_cold, ff_hot | unmet at ss_cold |
-| overrange | at most 1 LSB | 1 in both draws at tt and ff_hot; 2 in one draw at ss_cold, the other timed out | 3 corners, 2 draws each | unmet at ss_cold |
-| sndr | at least 34 dB | 37.49 dB | tt | met |
-| fine_offset | at most 0.3 LSB | 0.072, 0.176, 0.074 LSB (worst draw) | 5 draws at each corner | met |
-| gain_error | within 1 LSB | -2.75 LSB at tt, 1.62 V, -40 C; +1.25 LSB at ss, 85 C; two runs gave no value | every process at 1.62/1.98 V and -40/85 C | unmet |
-| offset_error | within 1 LSB | at most 0.5 LSB at the ten measured points; two runs gave no value | as above | unmet |
-| power | at most 11 mW | 5.91 mW | tt | met |
-| autozero_stability | at least 60 deg | 79.7, 81.4, 78.8 deg (the VB loop is the worst) | tt, ss_cold, ff_hot | met |
-| bias_startup | at most 500 ns | 0, 197, 0 ns | tt, ss_cold, ff_hot | met |
-| model_match, model_sndr_19m | | not measured | | not built |
-| logic_bench, logic_reset, flow_* | | not measured | | not built |
+| Row | Limit | Worst figure, where, and the spread over runs | Status |
+|---|---|---|---|
+| function_tt | at most 1 | 0 LSB at tt | met |
+| function | at most 1 | 1 LSB at ss_cold; 3 values from 0 to 1 | met |
+| missing_codes | at most 0 | 0 at tt; 3 values from 0 to 0 | met |
+| monotonic | at most 0 | 1 at tt; 3 values from 0 to 1, 1 outside | unmet |
+| overrange | at most 1 | 2 LSB at ss_cold sample 1; 6 values from 1 to 2, 2 outside | unmet |
+| sndr | at least 34 | 36.52 dB at tt | met |
+| fine_offset | at most 0.3 | 0.3336 LSB at ss_cold sample 2; 15 values from 0.1309 to 0.3336, 1 outside | unmet |
+| gain_error | at least -1, at most 1 | 0.5 LSB at tt temp=85 vdd=1.62; 12 values from -0.25 to 0.5 | met |
+| offset_error | at least -1, at most 1 | 0.375 LSB at tt temp=85 vdd=1.62; 12 values from -0.25 to 0.375 | met |
+| power | at most 11 | 7.42701 mW at tt | met |
+| autozero_stability | at least 60 | 66.975 deg at ff_hot; 3 values from 66.975 to 70.187 | met |
+| bias_startup | at most 500 | 414.167 ns at ss_cold; 3 values from 0 to 414.17 | met |
+| model_match |  | not measured | not built |
+| logic_bench |  | not measured | not built |
+| logic_reset |  | not measured | not built |
+| flow_violations |  | not measured | not built |
+| flow_slack_slow |  | not measured | not built |
+| flow_slack_fast |  | not measured | not built |
 
 The project's own rows, from the same run:
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| clock_edge_separation | at least 0.1 ns | 0.162 | 0.158 | 0.142 |
-| encoder_hold | at least 1 ns | 2.48 | 3.53 | 2.00 |
-| coarse_load_delay | at most 1.5 ns | 0.91 | 1.45 | 0.66 |
-| th_settle | at most 1.6 mV | 0.099 | 0.381 | 0.103 |
-| front_end_gain | 0.815 to 0.865 | 0.840 | 0.842 | 0.836 |
-| follower_common_mode | at most 30 mV | 7.2 | 12.4 | 7.4 |
-| bias_loop_gain | at most 0.9 | 0.596 | 0.588 | 0.606 |
-| trim_offset_step_min / max | 0.45 to 0.55 LSB | 0.500 / 0.500 | 0.500 / 0.501 | 0.500 / 0.500 |
-| trim_gain_step_min / max | 0.45 to 0.55 LSB | 0.478 / 0.514 | 0.478 / 0.514 | 0.478 / 0.514 |
-| trim_offset_range, trim_gain_range | at least 7 LSB | 7.50, 7.45 | 7.51, 7.45 | 7.50, 7.45 |
-| trim_switch_ratio | at most 0.1% | 0.070 | 0.080 | 0.082 |
-| line_settle | at most 0.1 LSB | 0.0017 | 0.031 | 0.0002 |
-| coarse_decisions | 0 | 0 | 0 | 0 |
+| Row | Limit | Worst figure, where, and the spread over runs | Status |
+|---|---|---|---|
+| clock_edge_separation | at least 0.1 | 0.1421 ns at ff_hot; 3 values from 0.1421 to 0.16954 | met |
+| encoder_hold | at least 1 | 1.9328 ns at ff_hot; 3 values from 1.9328 to 3.36 | met |
+| coarse_load_delay | at most 1.5 | 1.34113 ns at ss_cold; 3 values from 0.6386 to 1.3411 | met |
+| th_settle | at most 1.6 | 0.395 mV at ss_cold; 3 values from 0.1002 to 0.395 | met |
+| front_end_gain | at least 0.815, at most 0.865 | 0.835536 at ff_hot; 3 values from 0.83554 to 0.84247 | met |
+| follower_common_mode | at most 30 | 11.603 mV at ss_cold; 3 values from 6.1155 to 11.603 | met |
+| bias_loop_gain | at most 0.9 | 0.6063 at ff_hot; 3 values from 0.5876 to 0.6063 | met |
+| trim_offset_step_min | at least 0.45 | 0.49737 LSB at ss_cold; 3 values from 0.49737 to 0.50168 | met |
+| trim_offset_step_max | at most 0.55 | 0.50298 LSB at ff_hot; 3 values from 0.49889 to 0.50298 | met |
+| trim_gain_step_min | at least 0.45 | 0.47398 LSB at ss_cold; 3 values from 0.47398 to 0.47733 | met |
+| trim_gain_step_max | at most 0.55 | 0.51393 LSB at ff_hot; 3 values from 0.51036 to 0.51393 | met |
+| trim_offset_range | at least 7 | 7.46971 LSB at ss_cold; 3 values from 7.4697 to 7.5352 | met |
+| trim_gain_range | at least 7 | 7.38959 LSB at ss_cold; 3 values from 7.3896 to 7.4362 | met |
+| trim_switch_ratio | at most 0.1 | 0.08168 % at ff_hot; 3 values from 0.06986 to 0.08168 | met |
+| line_settle | at most 0.1 | 0.03659 LSB at ss_cold; 3 values from 0.00037 to 0.03659 | met |
+| coarse_decisions | at most 0 | 0 at tt; 3 values from 0 to 0 | met |
+| autozero_residual | at most 1.3 mV | 0.158 mV at tt, 0.133 mV at ss_cold; no value at ff_hot, where the fine_array post script stops | unmet (no value at ff_hot) |
+| fine_bias_recovery_pct | at most 1% | 11.0% at tt, 9.7% at ss_cold (vbias); no value at ff_hot | unmet |
+| latch_decision_margin_ns | at least 0.2 ns | -1.99 ns at tt, -2.87 ns at ss_cold; no value at ff_hot | unmet |
+| fine_gain | at least 8 | 7.4385 at ss_cold sample 3; 15 values from 7.4385 to 10.816, 4 outside | unmet |
+| fine_gain_change_pct | at most 5 | 13.6329 % at ff_hot sample 1; 15 values from 5.2724 to 13.633, 15 outside | unmet |
+| latch_offset | at most 6 mV | 8.23 mV at tt sample 1, 7.74 mV at ss_cold sample 1; no value in either ff_hot draw, where a latch never changed its decision over the ramp | unmet |
+| convert_undecided | at most 0 | 0 at tt; 3 values from 0 to 0 | met |
+| sndr_undecided | at most 0 | 0 at tt | met |
+| ramp_undecided | at most 0 | 0 at tt; 3 values from 0 to 0 | met |
+| trim_undecided | at most 0 | 1 at ff_hot temp=-40 vdd=1.98; 12 values from 0 to 1, 1 outside | unmet |
+| overrange_undecided | at most 0 | 0 at tt sample 1; 6 values from 0 to 0 | met |
+| bias_recovery | at most 1 | 5.29 % at ss_cold; 3 values from 3.5396 to 5.29, 3 outside | unmet |
+| gate_stress | at most 1.98 | 1.9167 V at ff_hot; 3 values from 1.6413 to 1.9167 | met |
+| vcmr_input_shift | at most 1.3 | 1.9318 mV at ss_cold; 3 values from 0.1141 to 1.9318, 1 outside | unmet |
+| vcmr_load_shift | at most 3.3 | 2.9454 mV at ff_hot; 3 values from 0.9848 to 2.9454 | met |
+| coarse_gate_stress | at most 1.98 | 1.9547 V at ff_hot; 3 values from 1.6637 to 1.9547 | met |
 
-bias_startup counts from the end of the 1 us supply ramp, when the supply has reached its final value. Every figure above is from the schematic, with estimated wire loads.
 
-Two faults are open (`doc/failures.md`). The code error of one LSB at tt comes from VCMR: the comparators' bootstrapped switches draw charge from VCMR every cycle, and VCMR, a divider tap behind a switch, moves with that load. With VCMR forced from a stiff source in a copy of the convert bench at tt, every code but the first came out right. At ss_cold the fine codes go wrong far from mid-scale, by up to 5 LSB, and forcing VCMR does not cure it there, so its cause is not found yet. The trim drift has not been analysed beyond these two.
+Rows that are not met stand in `signoff/pending` with their figures and reasons. The encoder, the real-number model, the flow script and the drawn fine array are not built yet, so the rows model_match, logic_bench, logic_reset and flow_* are not measured. `doc/crossed_corners.md` gives each block's shortest bench at the six crossed corners.
 
-Rows that are not met yet, and every part that is not built, stand in `signoff/pending` with their reasons. The encoder, the real-number model, the flow script and the drawn fine array are not built yet, so the rows model_match, logic_bench, logic_reset and flow_* are not measured.
+## Simulation cost
+
+The core has 1,636 MOSFET instances (7,331 counting multipliers) against a budget of 1,500, 9% over. The two fine arrays (458) and the 29 latches (319) are the largest shares, then the clock generator (214), the switch matrix (140), the gain trim decoder (136) and the coarse register with its decode (121). The coarse flash is 110 with its shared switch drivers, and the OFFSET select is a 38-device tree inside the ladder.
+
+The whole sign-off run above measured, from the logs of its command benches, 12.7 s of ngspice CPU a clock cycle at tt on one thread, with 176 timepoints a cycle (146 accepted), against a budget of about 7 s and 140 timepoints. The convert bench at tt logged 183 timepoints a cycle (152 accepted). These times were taken with eight or more simulations sharing the eight cores, and for the first half hour a crossed-corner sweep ran alongside on six more, so they overstate the CPU of an idle machine.
+
+| Bench | Runs | Cycles | Time |
+|---|---|---|---|
+| ramp (trim search, 128 samples) | 3 | 448 | 96.5 CPU-minutes |
+| overrange (trim, seven transitions, levels beside them) | 6 | 547 | 124.7 CPU-minutes |
+| trim (trim, then T1 and T63 at the point) | 12 | 422 | 107.7 CPU-minutes |
+| convert, sndr, power | 3, 1, 1 | about 20, 72, 20 | 26, 22 and 7 run-minutes |
+| fine_offset, fine_array, vcmr_load, latch_offset | 15, 3, 3, 6 | | 65, 14, 11 and 8 run-minutes |
+| every other block bench | 21 | | 18 run-minutes |
+
+A search costs 17.6 cycles for both transitions, a ramp run 149 cycles, an overrange run 91 and a trim run 35, within the plan's 20, 150, 95 and 40. The whole run took 85 minutes of wall time for its rows and 4 minutes for the planted fault on the 8 cores of this machine. The run-minutes add up to about 660, of which about 330 are the ngspice CPU that the command benches logged, against the plan's 312 core-minutes. On a machine of this kind with 2 cores the same run needs about four hours, which is over CI's 120-minute limit, so the next cost cuts (one minus-side switch pair per fine array instead of eleven, a nine-device latch, fewer clock edges) come before anything that adds simulation.
 
 ## Tools
 
@@ -71,7 +108,7 @@ Rows that are not met yet, and every part that is not built, stand in `signoff/p
 | `signoff` | the project's sign-off command, which this project needs and does not provide. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list |
 | ngspice 45 | every simulation, one thread a run |
 | SKY130 PDK | `$PDK_ROOT/sky130A`, models from `libs.tech/combined` |
-| Python 3.11 with pytest | the measurement package and its tests |
+| Python 3.11 with pytest | the measurement package and its tests; `make` installs pytest through pip where it is missing |
 | GNU make | the commands below |
 
 ## Commands
@@ -81,9 +118,9 @@ You run two commands from the project's root on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make convert` | simulates the whole converter at typical on 16 samples whose subrange changes every sample and prints each code error and `max_code_error_lsb` |
-| `make test` | runs the unit tests of the measurement package, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `.ci/run` installs the test tools and calls it |
+| `make test` | installs pytest where it is missing, runs the unit tests of the measurement package, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `.ci/run` installs the test tools and calls it |
 
-`make clock` and `make ramp` run the clock edge order and the trimmed ramp alone at tt. `signoff sim signoff/twostep.toml BENCH --corner CORNER` runs any bench at one corner (tt, ss_cold or ff_hot).
+`make clock` and `make ramp` run the clock edge order and the trimmed ramp alone at tt. `make crossed` runs each block's shortest testbench at the six crossed corners of `sweeps/crossed.toml`, outside CI, and writes `doc/crossed_corners.md`. `signoff sim signoff/twostep.toml BENCH --corner CORNER` runs any bench at one corner (tt, ss_cold or ff_hot).
 
 ## Ports
 
@@ -95,16 +132,18 @@ You run two commands from the project's root on a fresh machine:
 | CLK | input | 0 to VDD, 40 MHz, 50% duty | high tracks, low holds |
 | GAIN[3:0], OFFSET[3:0] | input | static CMOS, two's complement | trim, 0.5 LSB a step, -8 to +7 |
 | C[7:1] | output | CMOS | coarse register, a thermometer of the subrange |
-| FA[10:0], FB[10:0] | output | CMOS | fine latches of arrays A and B |
+| FA[10:0], FB[10:0] | output | CMOS, 5 fF load | fine latches of arrays A and B, high in reset |
 | P | output | CMOS | 1 when array A amplifies; registered on the rising edge of CLK |
+
+Each latch output is a regenerative node of its latch, and the core balances its unused complement with the load that the benches place on the port (5 fF). A load far from 5 fF on FA or FB adds latch offset (about 8 mV for 5 fF on one side only).
 
 ## Operation
 
 Cycle k starts at the rising CLK edge. The track-and-hold tracks sample k while CLK is high and holds it while CLK is low. At the next rising edge the coarse latches strobe sample k and, at the same edge, the array that P selects samples it. The coarse register loads about 1 ns later, once that array has connected its capacitors to the lines, and sets the switch matrix. The lines then settle for the rest of the cycle, and the array's latches strobe at the following rising edge. The fine latches hold their decision until about 2 ns after the falling edge.
 
-An encoder clocked on the falling edge of CLK must read C, P and the fine latches of the array that P does not select. It adds the fine count minus 2 to 8 times the coarse count that it registered one falling edge earlier, and clamps the sum to 0 to 63. The output lags its sample by 2.5 cycles, and the first three conversions after power-up are not valid. `twostep.encoder.pair` is this pairing, and every bench that converts uses it.
+An encoder clocked on the falling edge of CLK must read C, P and the fine latches of the array that P does not select. It adds the fine count minus 2 to 8 times the coarse count that it registered one falling edge earlier, and clamps the sum to 0 to 63. The output lags its sample by 2.5 cycles, and the first three conversions after power-up are not valid. `twostep.encoder.pair` is this pairing, and every bench that converts uses it. An output between 30% and 70% of the supply at the encoder's edge is counted as undecided, and every bench that converts holds that count to zero.
 
-Comparator thresholds are pseudo-differential: a comparator fires when VHP - VHN exceeds V(tap) - VCMR. +1 on OFFSET raises every threshold by 0.5 LSB (it moves VCMR by half a main ladder segment). +1 on GAIN raises T63 - T1 by 0.5 LSB (fewer graded gain segments in the string). The trim procedure (`twostep.trim`) finds T1 and T63 at 27 C and 1.8 V by two rounds of DC levels and sets both codes against the endpoint gain error (T63 - T1) - 62 LSB and offset error (T63 + T1) / 2.
+Comparator thresholds are pseudo-differential: a comparator fires when VHP - VHN exceeds V(tap) - VCMR. VCMR comes from a buffer whose input is the OFFSET tap of its own divider, picked by a tree of switches that carries no current. +1 on OFFSET raises every threshold by 0.5 LSB (it moves VCMR by half a main ladder segment). +1 on GAIN raises T63 - T1 by 0.5 LSB (fewer graded gain segments in the string). The trim procedure (`twostep.trim`) finds T1 and T63 at 27 C and 1.8 V by interleaved bisection inside one transient and sets both codes against the endpoint gain error (T63 - T1) - 62 LSB and offset error (T63 + T1) / 2.
 
 ## Departures from the plan
 
@@ -112,13 +151,10 @@ The reference string is 2.5 kohm (each main segment is eight unit resistors in p
 
 The fine latch strobes end about 2 ns after the falling edge instead of at the next strobe of their array, so that the latch's reset kick lands while the array is in reset.
 
-## Simulation cost
-
-The core has 2,119 MOSFET instances (7,670 devices counting multipliers), against a budget of 1,500. It is over by 619 instances, about 41%. The largest shares are the two fine arrays (460), the 29 latches (435), the seven coarse comparators (273), the two static trim decoders (272), the clock generator (228) and the coarse register with its decode (178).
-
-The ramp bench's log at tt reports 10.8 s of ngspice CPU a clock cycle on one thread (1,832 s for 169 cycles), against a budget of 3 s, with KLU and a 0.5 ns maximum step. Expanding the netlist costs another 110 s or so in the first transient of each run. The whole `make test` run took about 87 minutes on 8 cores, against a budget of 30 minutes. Its nine ramp runs (about 31 to 60 minutes each) and twelve trim runs (about 14 to 40 minutes each) take most of it. One ss_cold ramp run with mismatch reached the bench's 60-minute limit, and one trim run at ss, 1.98 V, -40 C reached its 40-minute limit. At tt, 1.98 V, -40 C the trim bench found T63 below its search range, so that run gave no value either.
+The well junctions of the follower and matrix wells are the drain and source junctions of minimum MOSFETs held off inside each well, sized to the estimated well capacitance, because the kit's well diodes stop ngspice with a time step too small.
 
 ## Further documents
 
-- `doc/design_review.rst`: the review of the plan, each finding with its fix and the run that covers it.
-- `doc/failures.md`: every design failure met, with its cause and fix.
+- `doc/design_review.rst`: the review of the plan and of its revision, each finding with its fix and the run that covers it.
+- `doc/failures.md`: every design failure met, with its cause and fix, and the rows that stay open.
+- `doc/crossed_corners.md`: each block's shortest testbench at the six crossed corners, and what failed there.
