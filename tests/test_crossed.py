@@ -15,7 +15,7 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 | settling | at most 500 |  | ns |  |  |  | not measured |
 """
 
-NAMES = {"hold error": "th_settle", "gain": "front_end_gain", "settling": "bias_startup"}
+NAMES = {"hold error": ["th_settle"], "gain": ["front_end_gain"], "settling": ["bias_startup"]}
 
 
 def write(tmp_path, values, table):
@@ -38,7 +38,13 @@ def test_the_configuration_names_every_row(tmp_path):
     limits.write_text('[[spec]]\nname = "gain"\nabout = "the gain"\n')
     config = tmp_path / "config.toml"
     config.write_text(f'include = "{limits}"\n[[spec]]\nname = "hold"\nabout = "the hold"\n')
-    assert crossed.row_names(config) == {"the gain": "gain", "the hold": "hold"}
+    assert crossed.row_names(config) == {"the gain": ["gain"], "the hold": ["hold"]}
+
+
+def test_rows_that_share_an_about_text_keep_their_order(tmp_path):
+    folder = write(tmp_path, VALUES, TABLE.replace("| gain |", "| hold error |"))
+    names = {"hold error": ["th_settle", "front_end_gain"], "settling": ["bias_startup"]}
+    assert list(crossed.read_status(folder / "table.md", names)) == ["th_settle", "front_end_gain", "bias_startup"]
 
 
 def test_a_garbled_value_fails(tmp_path):
