@@ -21,7 +21,7 @@ Every circuit is a hand-written ngspice subcircuit on the PDK's devices, one blo
 
 ## Results
 
-The figures below come from the whole sign-off run (`signoff run signoff/twostep.toml`, as `.ci/run` calls it) of commit 037bfe0 in a clean clone with an empty HOME, on the schematic with estimated wire loads, since no block is drawn yet. Where a row has mismatch draws, the worst draw is given. The later commits widen the gain switches by 15% (a change of about 0.01 LSB in any threshold), move the clock gap arithmetic into the measurement package and update the pending list and the documents.
+The figures below come from the whole sign-off run (`signoff run signoff/twostep.toml`, as `.ci/run` calls it) of commit 037bfe0 in a clean clone with an empty HOME, on the schematic with estimated wire loads, since no block is drawn yet. Where a row has mismatch draws, the worst draw is given. The later commits widen the gain switches by 15% (a change of about 0.01 LSB in any threshold), move the clock gap arithmetic into the measurement package and update the pending list and the documents. A second whole run in a clean clone of commit bc2d037, with those changes, gave the same verdict on every row but three undecided counts: sndr_undecided and ramp_undecided each read 1 at tt (one fine latch output undecided at an encoder edge), and trim_undecided read 0 at every point. The pending list follows that second run.
 
 | Row | Limit | Worst figure, where, and the spread over runs | Status |
 |---|---|---|---|

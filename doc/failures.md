@@ -131,7 +131,7 @@ These rows are not met and stand in `signoff/pending` with their figures. The fi
 - overrange: 2 LSB at ss_cold in both draws. After trim at 27 C and 1.8 V the fine path reads up to 2 LSB above the coarse decision beside coarse transitions 3 and 6 (f = 9 at +15.76 LSB, where 7 is ideal).
 - monotonic: one down step on the trimmed ramp at tt (codes 55 56 55 56 beside the top coarse transition), where the two arrays read the same level differently.
 - fine_offset: 0.334 LSB in one of five draws at ss_cold, where the preamplifier gain changes by 7 to 11% across its common-mode step.
-- At ff_hot the fine-array testbench found that the preamplifier outputs no longer step between adjacent lines, so autozero_residual, fine_bias_recovery_pct and latch_decision_margin_ns have no value there, and one fine latch output was undecided at an encoder edge during a trim search at ff_hot, 1.98 V, -40 C (trim_undecided).
+- At ff_hot the fine-array testbench found that the preamplifier outputs no longer step between adjacent lines, so autozero_residual, fine_bias_recovery_pct and latch_decision_margin_ns have no value there, and one fine latch output was undecided at an encoder edge during a trim search at ff_hot, 1.98 V, -40 C (trim_undecided). In the second whole run, after the gain switches were widened, that count was 0, and instead one output was undecided in the sndr bench and one on the tt ramp (sndr_undecided, ramp_undecided), which shows how close the slow fine latch sits to its read edge.
 
 - vbias of the fine arrays alternates by about 4% from one cycle to the next (bias_recovery, fine_bias_recovery_pct), and vlatch by up to 1.3% at ss_cold.
 - The fine latches take 1 to 2.5 ns to split their outputs, while their array's lines open 0.1 ns after the strobe (latch_decision_margin_ns).
