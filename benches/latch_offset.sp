@@ -1,5 +1,5 @@
 Latch offset
-.param cm=0.63 period=8n span=24m
+.param cm=0.88 period=8n span=48m
 
 * Supplies
 vdd vdd 0 {vdd}

@@ -22,6 +22,18 @@ xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends cg_nor2
 
+* y = not ((a and b) or (c and d))
+.subckt cg_aoi22 a b c d y vdd vss
+xpa pu a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpb pu b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpc y c pu vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpd y d pu vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xna y a mab vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnb mab b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnc y c mcd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnd mcd d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends cg_aoi22
+
 * True single-phase clock flip-flop, captures d on the rising edge of ck
 .subckt cg_flop d ck q qb vdd vss
 xp1 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -57,7 +69,11 @@ xsel pq ck sela selb vdd vss cg_flop
 xpout sela pbuf vdd vss cg_inv
 xpdrv pbuf p vdd vss cg_inv wn=0.84 wp=1.68
 
-* Fine latch strobes end about 2 ns after the falling edge, gated by P delayed:
+* Fine latch strobes rise straight from the buffered clock, gated by P, which is steady
+* for 12 ns on either side of the rising edge. The array's lines open about 1 ns after
+* the clock edge (the select flip-flop and two taps of its chain), so the latches get
+* that long to decide before anything moves their inputs. Each strobe is then held by
+* the select chain and ends about 2 ns after the falling edge, gated by P delayed:
 * the encoder has read them by then, and the array, already in reset, has the
 * rest of the cycle to absorb the latch's reset kick before it samples again
 xpda pq kpa1 vdd vss cg_inv l=1
@@ -132,8 +148,10 @@ xthad trkhan trkhai vdd vss cg_inv
 xthae trkhai trkh_a vdd vss cg_inv wn=1.68 wp=3.36
 xlna qa3 qa4 linan vdd vss cg_nand2
 xlnad linan lin_a vdd vss cg_inv wn=1.68 wp=3.36
-xsta qb2 pbd stban vdd vss cg_nand2
-xstad stban stb_a vdd vss cg_inv wn=1.68 wp=3.36
+* strobe A: (ck and not P) or (select B delayed and not P delayed); the driver carries
+* eleven latch tails of 8 um and their precharge gates, about 0.25 pF
+xsta ck pn qb2 pbd stban vdd vss cg_aoi22
+xstad stban stb_a vdd vss cg_inv wn=4 wp=8
 
 * Array B controls
 xcrb qb1 qb4 crstbn vdd vss cg_nor2
@@ -147,7 +165,7 @@ xthbd trkhbn trkhbi vdd vss cg_inv
 xthbe trkhbi trkh_b vdd vss cg_inv wn=1.68 wp=3.36
 xlnb qb3 qb4 linbn vdd vss cg_nand2
 xlnbd linbn lin_b vdd vss cg_inv wn=1.68 wp=3.36
-xstb qa2 pad stbbn vdd vss cg_nand2
-xstbd stbbn stb_b vdd vss cg_inv wn=1.68 wp=3.36
+xstb ck pq qa2 pad stbbn vdd vss cg_aoi22
+xstbd stbbn stb_b vdd vss cg_inv wn=4 wp=8
 
 .ends clock_generator

@@ -8,8 +8,8 @@ xminv_az_n az_b az vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd
 xminv_az_p az_b az vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xminv_trkh_n trkh_b trkh vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xminv_trkh_p trkh_b trkh vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xminv_lin_n lin_b lin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xminv_lin_p lin_b lin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xminv_lin_n lin_b lin vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xminv_lin_p lin_b lin vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_az_b az_b vss 20f
 cw_trkh_b trkh_b vss 20f
 cw_lin_b lin_b vss 20f
@@ -21,6 +21,10 @@ cw_lin_b lin_b vss 20f
 xmhold_up crst_hold trkh_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmhold_pass crst_hold trkh_b crst vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_crst_hold crst_hold vss 20f
+* the coupling resets are PMOS, so they take the complement
+xminv_crst_n crst_hold_b crst_hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminv_crst_p crst_hold_b crst_hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_crst_hold_b crst_hold_b vss 20f
 
 * mirror nbias into a local PMOS reference, unit devices
 xmref_sink pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -32,27 +36,38 @@ xmtail_source ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.1
 xmtail_diode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_ngate ngate vss 20f
 
-* input bias, two copies of one pair device at 20 uA each over about 0.5 V of tail headroom
-* The bias switches leave their charge here when auto-zero ends. Twice the current over
-* half the foot resistor settles it within a cycle.
-xmbias_source vbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
-xmbias_vgs vbias vbias bias_foot vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2 mult=2
-xrbias bias_foot vss vss sky130_fd_pr__res_high_po w=0.69 l=26
+* input bias, eight copies of one pair device at 20 uA each over about 0.5 V of tail
+* headroom, a quarter of the foot resistor
+* Each reset joins the 22 plates to vbias, and their common-mode charge follows the
+* line levels of the sample before, so the node must settle within the reset. With
+* two copies over 13 kohm it took about 50 ns (vbias 11% off one cycle after a reset
+* at tt); eight copies over 3.3 kohm give 4 kohm and about 12 ns.
+xmbias_source vbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
+xmbias_vgs vbias vbias bias_foot vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=8 mult=8
+xrbias bias_foot vss vss sky130_fd_pr__res_high_po w=2.76 l=26
 xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 cw_vbias vbias vss 20f
 
-* latch common mode, one LVT gate-source voltage, driven by an LVT follower
-* The follower sources the charge that the latch inputs take when the coupling reset
-* closes, and the diode sinks the latch kicks. The first reset after power-up dumps
-* about 5 pF of floating latch inputs on this node, which a 10 uA source alone took
-* 300 ns to recover at ss, -40 C, 1.62 V.
+* latch common mode about 0.87 to 0.92 V over the corners, from a follower in its own
+* p-well
+* The latch inputs take a 0.1 to 0.2 V kick down from their own pair when the strobe
+* rises, and a latch whose inputs then sit near 0.5 V takes over 2 ns to decide. At
+* 0.87 V the latch decides a 0.1 LSB input within about 0.5 ns at ss, -40 C, 1.62 V.
+* The reference stack is two LVT gate-source voltages (1.37 V at tt, 1.43 V at ss,
+* -40 C, which leaves the source PMOS just saturated at 1.62 V). The follower is wide,
+* so it runs near threshold, and its body sits on its source in deep n-well, so it
+* drops about 0.5 V instead of 0.7 V. The load diode is narrow and long, so it sits
+* high on its curve at about 35 uA; it sinks the kicks of the latch resets.
 xmlatch_source latch_ref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmlatch_ref latch_ref latch_ref latch_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlatch_mid latch_mid latch_mid vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclatch_ref latch_ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 cw_latch_ref latch_ref vss 10f
-xmlatch_follow vdd latch_ref vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
-xmlatch_vgs vlatch vlatch vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+xmlatch_follow vdd latch_ref vlatch vlatch sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=64 mult=64
+xmlatch_vgs vlatch vlatch vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+* the follower's p-well against deep n-well on VDD, about 20 x 12 um, as the junctions
+* of an NMOS held off in that well (the kit's well diodes stop ngspice)
+xwell_latch vdd vlatch vdd vlatch sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=46 as=46 pd=0 ps=0
 xclatch vlatch vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 cw_vlatch vlatch vss 20f
 
@@ -80,11 +95,15 @@ cw_boost_n boost_n vss 20f
 * preamplifier 0
 * held-node switches on the bootstrapped lines, the line switch as a transmission gate
 * for 0.33 to 1.17 V, and one LVT NMOS for vcmr
+* The gate's PMOS is LVT: with pfet_01v8 2/0.15 and an LVT NMOS 1/0.15 it measured
+* 340 kohm at 0.9 V at ss, -40 C, 1.62 V, and the upper lines reached the plates only
+* 20 to 30 mV short after 20 ns. LVT NMOS 2/0.15 with LVT PMOS 4/0.35 stays under 6.1
+* kohm from 0.33 to 1.17 V there.
 xmtp0 cp0 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtn0 cn0 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlp0_n cp0 lin r0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlp0_p cp0 lin_b r0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmln0 cn0 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp0_n cp0 lin r0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlp0_p cp0 lin_b r0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmln0 cn0 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * input caps, 100 fF, the load each line is settled for
 xcinp0 cp0 ap0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn0 cn0 an0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
@@ -115,19 +134,20 @@ xrlp0 vdd xp0 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln0 vdd xn0 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xmlp0 xp0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmln0 xn0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* coupling caps, 200 fF against about 120 fF of latch input, and strong resets so latch
-* kicks drain quickly
+* coupling caps, 200 fF against about 60 fF of latch input, and LVT PMOS resets: an
+* NMOS passes vlatch (0.87 V) with about 190 kohm at ss, -40 C, a 2/0.35 LVT PMOS with
+* 12.5 kohm, which settles the latch inputs within the reset
 xccp0 xp0 op0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn0 xn0 on0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmcp0 op0 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcn0 on0 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcp0 op0 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn0 on0 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preamplifier 1, as preamplifier 0
 xmtp1 cp1 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtn1 cn1 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlp1_n cp1 lin r1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlp1_p cp1 lin_b r1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmln1 cn1 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp1_n cp1 lin r1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlp1_p cp1 lin_b r1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmln1 cn1 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcinp1 cp1 ap1 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn1 cn1 an1 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xrsp1 ap1 gp1 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
@@ -147,15 +167,15 @@ xmlp1 xp1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24
 xmln1 xn1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xccp1 xp1 op1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn1 xn1 on1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmcp1 op1 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcn1 on1 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcp1 op1 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn1 on1 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preamplifier 2, as preamplifier 0
 xmtp2 cp2 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtn2 cn2 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlp2_n cp2 lin r2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlp2_p cp2 lin_b r2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmln2 cn2 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp2_n cp2 lin r2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlp2_p cp2 lin_b r2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmln2 cn2 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcinp2 cp2 ap2 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn2 cn2 an2 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xrsp2 ap2 gp2 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
@@ -175,15 +195,15 @@ xmlp2 xp2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24
 xmln2 xn2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xccp2 xp2 op2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn2 xn2 on2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmcp2 op2 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcn2 on2 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcp2 op2 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn2 on2 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preamplifier 3, as preamplifier 0
 xmtp3 cp3 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtn3 cn3 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlp3_n cp3 lin r3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlp3_p cp3 lin_b r3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmln3 cn3 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp3_n cp3 lin r3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlp3_p cp3 lin_b r3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmln3 cn3 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcinp3 cp3 ap3 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn3 cn3 an3 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xrsp3 ap3 gp3 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
@@ -203,15 +223,15 @@ xmlp3 xp3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24
 xmln3 xn3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xccp3 xp3 op3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn3 xn3 on3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmcp3 op3 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcn3 on3 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcp3 op3 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn3 on3 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preamplifier 4, as preamplifier 0
 xmtp4 cp4 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtn4 cn4 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlp4_n cp4 lin r4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlp4_p cp4 lin_b r4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmln4 cn4 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp4_n cp4 lin r4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlp4_p cp4 lin_b r4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmln4 cn4 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcinp4 cp4 ap4 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn4 cn4 an4 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xrsp4 ap4 gp4 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
@@ -231,15 +251,15 @@ xmlp4 xp4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24
 xmln4 xn4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xccp4 xp4 op4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn4 xn4 on4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmcp4 op4 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcn4 on4 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcp4 op4 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn4 on4 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preamplifier 5, as preamplifier 0
 xmtp5 cp5 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtn5 cn5 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlp5_n cp5 lin r5 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlp5_p cp5 lin_b r5 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmln5 cn5 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp5_n cp5 lin r5 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlp5_p cp5 lin_b r5 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmln5 cn5 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcinp5 cp5 ap5 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn5 cn5 an5 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xrsp5 ap5 gp5 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
@@ -259,15 +279,15 @@ xmlp5 xp5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24
 xmln5 xn5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xccp5 xp5 op5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn5 xn5 on5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmcp5 op5 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcn5 on5 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcp5 op5 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn5 on5 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preamplifier 6, as preamplifier 0
 xmtp6 cp6 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtn6 cn6 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlp6_n cp6 lin r6 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlp6_p cp6 lin_b r6 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmln6 cn6 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp6_n cp6 lin r6 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlp6_p cp6 lin_b r6 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmln6 cn6 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcinp6 cp6 ap6 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn6 cn6 an6 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xrsp6 ap6 gp6 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
@@ -287,15 +307,15 @@ xmlp6 xp6 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24
 xmln6 xn6 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xccp6 xp6 op6 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn6 xn6 on6 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmcp6 op6 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcn6 on6 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcp6 op6 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn6 on6 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preamplifier 7, as preamplifier 0
 xmtp7 cp7 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtn7 cn7 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlp7_n cp7 lin r7 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlp7_p cp7 lin_b r7 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmln7 cn7 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp7_n cp7 lin r7 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlp7_p cp7 lin_b r7 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmln7 cn7 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcinp7 cp7 ap7 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn7 cn7 an7 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xrsp7 ap7 gp7 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
@@ -315,15 +335,15 @@ xmlp7 xp7 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24
 xmln7 xn7 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xccp7 xp7 op7 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn7 xn7 on7 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmcp7 op7 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcn7 on7 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcp7 op7 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn7 on7 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preamplifier 8, as preamplifier 0
 xmtp8 cp8 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtn8 cn8 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlp8_n cp8 lin r8 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlp8_p cp8 lin_b r8 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmln8 cn8 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp8_n cp8 lin r8 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlp8_p cp8 lin_b r8 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmln8 cn8 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcinp8 cp8 ap8 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn8 cn8 an8 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xrsp8 ap8 gp8 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
@@ -343,15 +363,15 @@ xmlp8 xp8 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24
 xmln8 xn8 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xccp8 xp8 op8 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn8 xn8 on8 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmcp8 op8 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcn8 on8 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcp8 op8 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn8 on8 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preamplifier 9, as preamplifier 0
 xmtp9 cp9 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtn9 cn9 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlp9_n cp9 lin r9 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlp9_p cp9 lin_b r9 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmln9 cn9 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp9_n cp9 lin r9 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlp9_p cp9 lin_b r9 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmln9 cn9 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcinp9 cp9 ap9 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn9 cn9 an9 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xrsp9 ap9 gp9 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
@@ -371,15 +391,15 @@ xmlp9 xp9 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24
 xmln9 xn9 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xccp9 xp9 op9 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn9 xn9 on9 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmcp9 op9 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcn9 on9 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcp9 op9 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn9 on9 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preamplifier 10, as preamplifier 0
 xmtp10 cp10 boost_p vhp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtn10 cn10 boost_n vhn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlp10_n cp10 lin r10 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlp10_p cp10 lin_b r10 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmln10 cn10 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp10_n cp10 lin r10 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlp10_p cp10 lin_b r10 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmln10 cn10 lin vcmr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcinp10 cp10 ap10 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcinn10 cn10 an10 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xrsp10 ap10 gp10 vss sky130_fd_pr__res_high_po w=0.35 l=3.7
@@ -399,7 +419,7 @@ xmlp10 xp10 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=
 xmln10 xn10 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xccp10 xp10 op10 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn10 xn10 on10 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmcp10 op10 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcn10 on10 crst_hold vlatch vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcp10 op10 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcn10 on10 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends fine_array

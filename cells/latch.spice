@@ -1,12 +1,16 @@
 * StrongARM latch
 .subckt latch inp inn clk outp outn vdd vss
 
-* tail switch
-xmtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail switch, wide so that the pair's sources fall fast when the strobe rises
+xmtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* input pair, 14 um2 each to keep the offset down
-xmin_p sp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1.2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmin_n sn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1.2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* input pair, 6 um2 each
+* A longer pair (12/1.2) had less offset but kicked its own inputs about 0.2 V down
+* through its gate capacitance when the strobe rose, and then took 1 to 2.5 ns to
+* decide 0.1 LSB. At 12/0.5 and about 0.87 V of input common mode it decides within
+* about 0.5 ns at ss, -40 C, 1.62 V.
+xmin_p sp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmin_n sn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * cross-coupled pair, the outputs taken straight from its drains
 * outn falls when inp is above inn. Both outputs are high in reset, so every port
