@@ -26,14 +26,19 @@ xminv_crst_n crst_hold_b crst_hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad
 xminv_crst_p crst_hold_b crst_hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_crst_hold_b crst_hold_b vss 20f
 
-* mirror nbias into a local PMOS reference, unit devices
-xmref_sink pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmref_diode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror nbias into a local PMOS reference, four units each
+* Every preamplifier's tail, load and input bias copies these two mirrors, so their
+* mismatch moves all eleven together: with one unit each, one ff_hot draw put vbias
+* 95 mV high and the load currents out of balance, and the pairs of the upper lines
+* fell into triode (gain 5.1). Four units halve that spread.
+xmref_sink pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+xmref_diode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 cw_pgate pgate vss 20f
 
-* local tail bias at half the nbias density, to save tail headroom at the low level
-xmtail_source ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtail_diode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* local tail bias at half the nbias density, to save tail headroom at the low level,
+* four units each for the same reason
+xmtail_source ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+xmtail_diode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 cw_ngate ngate vss 20f
 
 * input bias, eight copies of one pair device at 20 uA each over about 0.5 V of tail
@@ -129,11 +134,14 @@ xmkp0 xp0 vdd kp0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=
 xmkn0 xn0 vdd kn0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * tail, four units of the local tail bias
 xmtail0 s0 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
-* loads, 15 uA from long PMOS sources and 50 kohm for the other 5 uA
+* loads, 15 uA from PMOS sources and 50 kohm for the other 5 uA
+* The sources have the length of the local reference diode (4/1), so that their 1.5
+* ratio holds over the corners; 12/2 sources gave about a third less at ff_hot, where
+* the 50 kohm loads then pulled the outputs 0.6 V low and squeezed cascode and pair.
 xrlp0 vdd xp0 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln0 vdd xn0 vss sky130_fd_pr__res_high_po w=0.35 l=52
-xmlp0 xp0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmln0 xn0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmlp0 xp0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmln0 xn0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * coupling caps, 200 fF against about 60 fF of latch input, and LVT PMOS resets: an
 * NMOS passes vlatch (0.87 V) with about 190 kohm at ss, -40 C, a 2/0.35 LVT PMOS with
 * 12.5 kohm, which settles the latch inputs within the reset
@@ -163,8 +171,8 @@ xmkn1 xn1 vdd kn1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=
 xmtail1 s1 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrlp1 vdd xp1 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln1 vdd xn1 vss sky130_fd_pr__res_high_po w=0.35 l=52
-xmlp1 xp1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmln1 xn1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmlp1 xp1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmln1 xn1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xccp1 xp1 op1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn1 xn1 on1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcp1 op1 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -191,8 +199,8 @@ xmkn2 xn2 vdd kn2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=
 xmtail2 s2 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrlp2 vdd xp2 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln2 vdd xn2 vss sky130_fd_pr__res_high_po w=0.35 l=52
-xmlp2 xp2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmln2 xn2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmlp2 xp2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmln2 xn2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xccp2 xp2 op2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn2 xn2 on2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcp2 op2 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -219,8 +227,8 @@ xmkn3 xn3 vdd kn3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=
 xmtail3 s3 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrlp3 vdd xp3 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln3 vdd xn3 vss sky130_fd_pr__res_high_po w=0.35 l=52
-xmlp3 xp3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmln3 xn3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmlp3 xp3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmln3 xn3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xccp3 xp3 op3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn3 xn3 on3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcp3 op3 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -247,8 +255,8 @@ xmkn4 xn4 vdd kn4 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=
 xmtail4 s4 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrlp4 vdd xp4 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln4 vdd xn4 vss sky130_fd_pr__res_high_po w=0.35 l=52
-xmlp4 xp4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmln4 xn4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmlp4 xp4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmln4 xn4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xccp4 xp4 op4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn4 xn4 on4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcp4 op4 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -275,8 +283,8 @@ xmkn5 xn5 vdd kn5 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=
 xmtail5 s5 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrlp5 vdd xp5 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln5 vdd xn5 vss sky130_fd_pr__res_high_po w=0.35 l=52
-xmlp5 xp5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmln5 xn5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmlp5 xp5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmln5 xn5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xccp5 xp5 op5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn5 xn5 on5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcp5 op5 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -303,8 +311,8 @@ xmkn6 xn6 vdd kn6 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=
 xmtail6 s6 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrlp6 vdd xp6 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln6 vdd xn6 vss sky130_fd_pr__res_high_po w=0.35 l=52
-xmlp6 xp6 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmln6 xn6 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmlp6 xp6 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmln6 xn6 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xccp6 xp6 op6 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn6 xn6 on6 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcp6 op6 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -331,8 +339,8 @@ xmkn7 xn7 vdd kn7 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=
 xmtail7 s7 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrlp7 vdd xp7 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln7 vdd xn7 vss sky130_fd_pr__res_high_po w=0.35 l=52
-xmlp7 xp7 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmln7 xn7 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmlp7 xp7 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmln7 xn7 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xccp7 xp7 op7 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn7 xn7 on7 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcp7 op7 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -359,8 +367,8 @@ xmkn8 xn8 vdd kn8 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=
 xmtail8 s8 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrlp8 vdd xp8 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln8 vdd xn8 vss sky130_fd_pr__res_high_po w=0.35 l=52
-xmlp8 xp8 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmln8 xn8 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmlp8 xp8 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmln8 xn8 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xccp8 xp8 op8 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn8 xn8 on8 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcp8 op8 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -387,8 +395,8 @@ xmkn9 xn9 vdd kn9 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=
 xmtail9 s9 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrlp9 vdd xp9 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln9 vdd xn9 vss sky130_fd_pr__res_high_po w=0.35 l=52
-xmlp9 xp9 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmln9 xn9 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmlp9 xp9 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmln9 xn9 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xccp9 xp9 op9 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn9 xn9 on9 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcp9 op9 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -415,8 +423,8 @@ xmkn10 xn10 vdd kn10 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 
 xmtail10 s10 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrlp10 vdd xp10 vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrln10 vdd xn10 vss sky130_fd_pr__res_high_po w=0.35 l=52
-xmlp10 xp10 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmln10 xn10 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmlp10 xp10 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmln10 xn10 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xccp10 xp10 op10 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn10 xn10 on10 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcp10 op10 crst_hold_b vlatch vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58

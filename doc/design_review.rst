@@ -160,18 +160,21 @@ revision was reviewed again before the repairs, which added R1 to R5.
        sources the reset charge and sinks the latch kicks. The reset
        switches' n-wells sit on vbias, so idle plates no longer drift to VDD.
      - The ``bias_startup`` row (nbias, VB, VCMR, vbias and vlatch) and the
-       ``bias_recovery`` and ``fine_bias_recovery_pct`` rows. vbias still
-       alternates by about 4% from cycle to cycle, so both recovery rows are
-       unmet and stand in the pending list.
+       ``bias_recovery`` and ``fine_bias_recovery_pct`` rows; vbias recovery
+       is F13.
    * - F3
      - Most fine latches had not decided 1 ns after their strobe, while the
        array's lines opened 0.15 ns and its coupling reset closed 0.73 ns
-       after it.
+       after it. Probing showed the latch's own pair kicking its floating
+       inputs down to about 0.45 V at the strobe.
      - serious
-     - Not fixed. Holding the lines past the decision would push the coarse
-       register load past 1.5 ns, so the latch must become faster.
+     - The strobe rises from the buffered clock, gated by P, 0.84 to 1.22 ns
+       ahead of the lines; a 12/0.5 pair with an 8 um tail; vlatch at 0.87
+       to 0.92 V from a body-tied follower; LVT PMOS coupling resets. The
+       latch offset rose to 10 to 11.5 mV at 3 sigma at tt against 6 mV.
      - The row ``latch_decision_margin_ns`` (at least 0.2 ns for a 0.1 LSB
-       input, every corner), unmet and in the pending list.
+       input, every corner) and the undecided counts of every core bench;
+       ``latch_offset`` stays unmet and in the pending list.
    * - F4
      - The comparators' VCMR switches draw signal-dependent charge from a
        divider tap behind a switch, which moved every threshold by about one
@@ -210,11 +213,17 @@ revision was reviewed again before the repairs, which added R1 to R5.
    * - F8
      - The fine preamplifier gain fell to 6.0 at ff_hot and changed by up to
        15% across its own common-mode step, against 8 and 5% in the plan.
+       Later, one ff_hot draw lost the gain at the upper lines (5.1, and
+       fine_offset 0.76 LSB), from the shared local reference's mismatch and
+       12/2 load sources that missed their ratio at ff_hot.
      - serious
-     - 200 fF coupling capacitors. The gain is 10.5 at tt, but about 7.6 at
-       ff_hot, and the change is 5.5% at tt.
-     - The rows ``fine_gain`` and ``fine_gain_change_pct`` of the fine_offset
-       bench, unmet and in the pending list.
+     - 200 fF coupling capacitors; four units in each local reference; 6/1
+       load sources at the reference diode's length. fine_offset is met at
+       every corner (0.199 LSB worst of fifteen draws); the gain is 5.99 at
+       ss_cold in the worst draw and changes by 6.4 to 12.5%.
+     - The rows ``fine_offset``, ``fine_gain`` and ``fine_gain_change_pct``
+       of the fine_offset bench; the last two are unmet and in the pending
+       list.
    * - F9
      - A latch output between 30% and 70% of the supply at the encoder's edge
        was only noted and then sliced into a code.
@@ -234,6 +243,24 @@ revision was reviewed again before the repairs, which added R1 to R5.
      - serious
      - The Makefile installs what it runs.
      - ``.ci/run`` in a clean clone with an empty HOME.
+   * - F12
+     - The line transmission gates of the fine arrays (pfet_01v8 2/0.15 with
+       nfet_01v8_lvt 1/0.15) measured 340 kohm at 0.9 V at ss_cold, so the
+       upper lines reached the plates 16 mV short at the strobe and both
+       arrays read f = 9 where 7 is right (overrange 2 LSB at ss_cold).
+     - blocking
+     - LVT PMOS 4/0.35 with LVT NMOS 2/0.15, at most 6.1 kohm from 0.33 to
+       1.17 V at ss_cold.
+     - The ``overrange`` row (2 draws at each corner) and ``line_settle``.
+   * - F13
+     - vbias recovered with about 50 ns from each reset, so it was 11% off
+       one cycle after a reset at tt in the fine_array bench.
+     - minor
+     - Eight pair copies over a quarter of the foot (about 4 kohm).
+     - The rows ``bias_recovery`` (0.76% at tt, 1.64% at ss_cold) and
+       ``fine_bias_recovery_pct`` (4.3% at ss_cold); both stay unmet at
+       ss_cold and in the pending list.
+
 
 Review of the revised plan
 --------------------------

@@ -84,3 +84,12 @@ def test_a_rerun_adds_a_second_line_under_its_row(tmp_path):
     lines = text.splitlines()
     at = lines.index("| th_settle | at most 1.6 | mV | 0.13 | met on the schematic |")
     assert lines[at + 1] == "| th_settle (rerun) | at most 1.6 | mV | 0.09 | met on the schematic |"
+
+
+def test_an_escaped_pipe_stays_inside_its_cell(tmp_path):
+    table = TABLE.replace("| hold error |", "| largest \\|ap - an\\| |")
+    folder = write(tmp_path, VALUES, table)
+    names = {"largest |ap - an|": ["th_settle"], "gain": ["front_end_gain"], "settling": ["bias_startup"]}
+    status = crossed.read_status(folder / "table.md", names)
+    assert status["th_settle"] == ("at most 1.6", "mV", "met on the schematic")
+    assert crossed.table_cells("| a \\| b | c |") == ["a | b", "c"]

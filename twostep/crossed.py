@@ -1,6 +1,7 @@
 """Crossed-corner record: the values of a sweep, one column a corner."""
 
 import csv
+import re
 import sys
 import tomllib
 
@@ -56,6 +57,16 @@ def row_names(config):
     return names
 
 
+def table_cells(line):
+    """Cells of one Markdown table line; a pipe escaped as \\| stays inside its cell."""
+    body = line.strip()
+    if body.startswith("|"):
+        body = body[1:]
+    if body.endswith("|") and not body.endswith("\\|"):
+        body = body[:-1]
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", body)]
+
+
 def read_status(path, names):
     """{row name: (limit, unit, status)} from table.md, whose first column is each row's about.
 
@@ -65,7 +76,7 @@ def read_status(path, names):
     waiting = {about: list(listed) for about, listed in names.items()}
     with open(path) as handle:
         for line in handle:
-            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            cells = table_cells(line)
             if len(cells) != 8 or cells[0] in ("Row", "---"):
                 continue
             if not waiting.get(cells[0]):

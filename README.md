@@ -86,20 +86,17 @@ Rows that are not met stand in `signoff/pending` with their figures and reasons.
 
 ## Simulation cost
 
-The core has 1,636 MOSFET instances (7,331 counting multipliers) against a budget of 1,500, 9% over. The two fine arrays (458) and the 29 latches (319) are the largest shares, then the clock generator (214), the switch matrix (140), the gain trim decoder (136) and the coarse register with its decode (121). The coarse flash is 110 with its shared switch drivers, and the OFFSET select is a 38-device tree inside the ladder.
+The core has 1,650 MOSFET instances (8,261 counting multipliers) against a budget of 1,500, 10% over. The two fine arrays (464) and the 29 latches (319) are the largest shares, then the clock generator (222), the switch matrix (140), the gain trim decoder (136) and the coarse register with its decode (121). The coarse flash is 110 with its shared switch drivers, and the OFFSET select is a 38-device tree inside the ladder.
 
-The whole sign-off run above measured, from the logs of its command benches, 12.7 s of ngspice CPU a clock cycle at tt on one thread, with 176 timepoints a cycle (146 accepted), against a budget of about 7 s and 140 timepoints. The convert bench at tt logged 183 timepoints a cycle (152 accepted). These times were taken with eight or more simulations sharing the eight cores, and for the first half hour a crossed-corner sweep ran alongside on six more, so they overstate the CPU of an idle machine.
+The whole sign-off run of commit 4ce1a0a (the design before its last two fine-array changes, which alter device sizes and multipliers only) logged, from its command benches, 9.6 to 13.2 s of ngspice CPU a clock cycle on one thread, with 177 to 196 timepoints a cycle (146 to 158 accepted), against a budget of about 7 s and 140 timepoints. These times were taken with eight simulations sharing the eight cores.
 
-| Bench | Runs | Cycles | Time |
+| Bench | Runs | Cycles | ngspice CPU |
 |---|---|---|---|
-| ramp (trim search, 128 samples) | 3 | 448 | 96.5 CPU-minutes |
-| overrange (trim, seven transitions, levels beside them) | 6 | 547 | 124.7 CPU-minutes |
-| trim (trim, then T1 and T63 at the point) | 12 | 422 | 107.7 CPU-minutes |
-| convert, sndr, power | 3, 1, 1 | about 20, 72, 20 | 26, 22 and 7 run-minutes |
-| fine_offset, fine_array, vcmr_load, latch_offset | 15, 3, 3, 6 | | 65, 14, 11 and 8 run-minutes |
-| every other block bench | 21 | | 18 run-minutes |
+| ramp (trim search, 128 samples) | 3 | 448 | 77 minutes |
+| overrange (trim, seven transitions, levels beside them) | 6 | 547 | 100 minutes |
+| trim (trim, then T1 and T63 at the point) | 12 | 422 | 88 minutes |
 
-A search costs 17.6 cycles for both transitions, a ramp run 149 cycles, an overrange run 91 and a trim run 35, within the plan's 20, 150, 95 and 40. The whole run took 85 minutes of wall time for its rows and 4 minutes for the planted fault on the 8 cores of this machine. The run-minutes add up to about 660, of which about 330 are the ngspice CPU that the command benches logged, against the plan's 312 core-minutes. On a machine of this kind with 2 cores the same run needs about four hours, which is over CI's 120-minute limit, so the next cost cuts (one minus-side switch pair per fine array instead of eleven, a nine-device latch, fewer clock edges) come before anything that adds simulation.
+A search costs 17.6 cycles for both transitions, a ramp run 149 cycles, an overrange run 91 and a trim run 35, within the plan's 20, 150, 95 and 40. That run took 47 minutes of wall time for its rows and 3.5 minutes for the planted fault on the 8 cores of this machine, at most about 400 core-minutes, against the plan's 312. On a machine of this kind with 2 cores the same run needs over three hours, which is over CI's 120-minute limit, so the next cost cuts (one minus-side switch pair per fine array instead of eleven, a nine-device latch, fewer clock edges) come before anything that adds simulation.
 
 ## Tools
 
@@ -135,11 +132,11 @@ You run two commands from the project's root on a fresh machine:
 | FA[10:0], FB[10:0] | output | CMOS, 5 fF load | fine latches of arrays A and B, high in reset |
 | P | output | CMOS | 1 when array A amplifies; registered on the rising edge of CLK |
 
-Each latch output is a regenerative node of its latch, and the core balances its unused complement with the load that the benches place on the port (5 fF). A load far from 5 fF on FA or FB adds latch offset (about 8 mV for 5 fF on one side only).
+Each latch output is a regenerative node of its latch, and the core balances its unused complement with the load that the benches place on the port (5 fF). A load far from 5 fF on FA or FB adds latch offset (11 to 16 mV for 5 fF on one side only, latch_offset bench at tt, schematic).
 
 ## Operation
 
-Cycle k starts at the rising CLK edge. The track-and-hold tracks sample k while CLK is high and holds it while CLK is low. At the next rising edge the coarse latches strobe sample k and, at the same edge, the array that P selects samples it. The coarse register loads about 1 ns later, once that array has connected its capacitors to the lines, and sets the switch matrix. The lines then settle for the rest of the cycle, and the array's latches strobe at the following rising edge. The fine latches hold their decision until about 2 ns after the falling edge.
+Cycle k starts at the rising CLK edge. The track-and-hold tracks sample k while CLK is high and holds it while CLK is low. At the next rising edge the coarse latches strobe sample k and, at the same edge, the array that P selects samples it. The coarse register loads about 1 ns later, once that array has connected its capacitors to the lines, and sets the switch matrix. The lines then settle for the rest of the cycle. At the following rising edge the array's latches strobe straight from the buffered clock, about 0.25 ns after the edge at tt, and decide before the array leaves the lines about 0.8 ns later. The fine latches hold their decision until about 2 ns after the falling edge.
 
 An encoder clocked on the falling edge of CLK must read C, P and the fine latches of the array that P does not select. It adds the fine count minus 2 to 8 times the coarse count that it registered one falling edge earlier, and clamps the sum to 0 to 63. The output lags its sample by 2.5 cycles, and the first three conversions after power-up are not valid. `twostep.encoder.pair` is this pairing, and every bench that converts uses it. An output between 30% and 70% of the supply at the encoder's edge is counted as undecided, and every bench that converts holds that count to zero.
 

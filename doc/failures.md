@@ -96,13 +96,19 @@ Each entry gives what failed, its cause and the fix. Figures come from the schem
 
 **Idle plates dumped on vbias at the first reset.** With the n-wells of the reset switches on VDD, the floating plates of the array that starts in compare sat near 1.58 V, and the first reset lifted vbias by 0.4 V for over 150 ns (25% off at tt, 48% at ss_cold). Fix: the reset switches' n-wells sit on vbias. The first-reset error fell to 5% at tt and 17% at ss_cold, which still misses the 1% recovery rule.
 
-**Bias-switch charge lifted vbias.** When auto-zero ended, 22 bias switches 3 um wide lifted vbias by about 90 mV, and the 25 kohm foot let it recover slowly. Fix: 1 um bias switches and 40 uA over half the foot. Each reset still dumps the plates' common-mode charge on vbias, which recovers with about 50 ns, so vbias alternates by about 4% from cycle to cycle. A driver of low impedance is needed and is not built.
+**Bias-switch charge lifted vbias.** When auto-zero ended, 22 bias switches 3 um wide lifted vbias by about 90 mV, and the 25 kohm foot let it recover slowly. Fix: 1 um bias switches and 40 uA over half the foot. Each reset still dumped the plates' common-mode charge on vbias, which recovered with about 50 ns, so vbias alternated by about 4% from cycle to cycle.
+
+**One ff_hot draw lost the preamplifier gain at the upper lines.** After the fixes above, the whole sign-off run gave fine_offset 0.76 LSB in the first of five ff_hot draws (gain 5.1 and a 35% gain change at +33 LSB; the other fourteen draws at most 0.28 LSB). Probing that draw at +33 LSB found vbias at 1.395 V (1.298 V nominal at ff_hot) and the preamplifier outputs near 1.2 V instead of about 1.7 V, so the cascodes and then the pairs of the upper lines sat in triode. Two causes: every preamplifier copies one local reference pair (one 2/1 NMOS unit and one 4/1 PMOS unit), whose mismatch moves vbias and all the load currents together; and the 12/2 PMOS load sources, whose length differs from the 4/1 reference diode, gave about a third less than their 1.5 ratio at ff_hot, so the 50 kohm loads carried the rest. Fix: four units in each local reference (the same draw then gave 0.38 LSB, gain 6.4) and 6/1 load sources at the reference's length (0.18 LSB at most over three ff_hot draws, 0.17 at ss_cold and 0.15 at tt over two each, fine_offset block runs). The gain at ss_cold fell to 6.5 in one draw and the gain change is 7 to 12%, which stay unmet (fine_gain, fine_gain_change_pct).
+
+**vbias recovered too slowly from the reset dump.** The node was about 15 kohm (two pair copies over a 13 kohm foot) against 1 pF and, during a reset, the 22 plates. Each reset joins the plates, whose common mode follows the line levels of the sample before, and the gates of the 66 reset switches kick the n-wells, which sit on vbias, at both auto-zero edges (+85 mV and -55 mV at tt). Three attempts, each on the fine_array bench at tt (fine_bias_recovery_pct, 11.0% before): an 80 fF capacitor from a local complement of az_b onto vbias, to cancel the gate kick, gave 7.1%; eight pair copies at 20 uA each over a quarter of the foot (about 4 kohm, 12 ns) gave 2.1% without the capacitor, and 2.6% and 3.0% with 40 and 80 fF, which now overcompensate; sixteen copies over an eighth gave 3.7% at tt and 1.5% at ss_cold. Fix: eight copies over a quarter of the foot, with no capacitor, 0.43 mW more for both arrays. The convert bench's bias_recovery then read 0.96% at tt, and the fine_array bench 1.47% at ss_cold, still over 1%. With the preamplifier loads of the entry above, the final design reads 0.76% at tt and 1.64% at ss_cold on the convert bench, and 3.4% at tt and 4.3% at ss_cold on the fine_array bench.
 
 **vlatch sat 0.35 V low after the first reset.** A 10 uA source behind 1 pF could not charge the floating latch inputs, about 7 pF. Fix: an LVT follower from a diode reference drives vlatch, which now recovers in about 10 ns.
 
 **The latches read their load difference as offset.** Without output inverters, a latch's outputs are its regenerative nodes, and a 5 fF load on one side only moved the trip point by 8 to 10 mV. Fix: both outputs of every latch carry the same load, in the benches and in the core.
 
-**The latch decides too slowly for the array's timing.** The array's lines open 0.10 to 0.12 ns after its latch strobe, while a latch at its 0.63 V input common mode takes 1 to 2.5 ns to split its outputs by VDD/2. Holding the lines longer would push the coarse register load past its 1.5 ns limit. This is not fixed. The convert bench, whose inputs sit at code centres, gives no error from it.
+**The latch decided too slowly for the array's timing.** The fine strobe came through the select flip-flop and two taps of the array chain, 0.1 ns before the array's lines opened, and a latch took 1 to 2.5 ns to split its outputs by VDD/2 for a 0.1 LSB input (latch_decision_margin_ns -2.0 ns at tt, -2.9 ns at ss_cold). Probing the fine_array bench at tt and ss_cold showed why: when the strobe rose, the latch's own 12/1.2 pair kicked its floating inputs down by about 0.2 V through its gate capacitance (the inputs hang on 200 fF in series with the preamplifier output node, about 67 fF to ground), so they sat near 0.45 V, where the LVT pair barely conducts; the coupling reset then shorted them 0.5 to 0.7 ns after the strobe and the latch finished on whatever its internal nodes held. A one-latch deck with that source gave no decision within 3.8 ns at 0.63 V of input common mode, and 0.5 ns at 0.87 V with a 12/0.5 pair at ss, -40 C, 1.62 V. Fix: the strobe rises from the buffered clock, gated by P, 0.84 ns (tt) to 1.22 ns (ss_cold) ahead of the lines; the pair is 12/0.5 with an 8 um tail; vlatch sits at 0.87 to 0.92 V from a wide follower whose p-well is tied to its source in deep n-well, so the reference stack still fits under 1.62 V; the coupling resets are LVT PMOS 2/0.35 (an LVT NMOS passes 0.9 V with 190 kohm at ss_cold, the PMOS with 12.5 kohm). Block runs of the fine_array bench then gave a margin of 0.24 ns at tt, 0.38 ns at ss_cold and 0.28 ns at ff_hot, where the bench had given no value before. The price is latch offset: with the pair's area down from 14.4 to 6 um2, latch_offset rose from 8.2 to 10.0 to 11.5 mV at 3 sigma at tt (two draws), against 6 mV, which is 0.09 LSB at the preamplifier input at tt.
+
+**The upper lines did not reach the fine-array plates at ss_cold.** This was the 2 LSB overrange at ss_cold. Probing the overrange bench at ss_cold (first mismatch draw, trim GAIN = 1, OFFSET = -1, level +15.95 LSB beside coarse transition 6, where both arrays read f = 9 and 7 is right), the top plate of preamplifier 10 in array B sat 122 mV below its line 2.5 ns after the lines connected and still 16 mV below at the strobe, and the preamplifier input fell from -108 to -2.7 mV instead of settling at the residue. The line transmission gate (pfet_01v8 2/0.15 beside nfet_01v8_lvt 1/0.15) measured 340 kohm at 0.9 V and 183 kohm at 0.97 V at ss, -40 C, 1.62 V in a DC deck (5.2 kohm at tt), the same dead zone that the held-node switches had met before. Fix: LVT PMOS 4/0.35 beside LVT NMOS 2/0.15, at most 6.1 kohm from 0.33 to 1.17 V at ss_cold; the VCMR-side NMOS is 2/0.15 to match. The same probe then read f = 8, 7 and 7 at +15.95 LSB.
 
 **The latch offset bench read kicked inputs.** Twenty latches kicked their shared inputs, so the input read at the strobe was not monotonic. Fix: the bench reads the source difference 0.3 ns before each strobe.
 
@@ -126,15 +132,11 @@ Each entry gives what failed, its cause and the fix. Figures come from the schem
 
 ## Open misses
 
-These rows are not met and stand in `signoff/pending` with their figures. The figures are from the whole sign-off run of commit 037bfe0 on the schematic, unless a line names a block run. No attempt at the first three has been made yet.
+These rows are not met and stand in `signoff/pending` with their figures. The figures are from block runs of the final design on the schematic (`signoff sim`, the same decks and seeds as the whole run); the whole sign-off runs named in README give the rest. Every locked transistor row of the corners is met: the three that were missed (overrange, monotonic, fine_offset) were fixed by the latch timing, the line switches and the preamplifier loads above.
 
-- overrange: 2 LSB at ss_cold in both draws. After trim at 27 C and 1.8 V the fine path reads up to 2 LSB above the coarse decision beside coarse transitions 3 and 6 (f = 9 at +15.76 LSB, where 7 is ideal).
-- monotonic: one down step on the trimmed ramp at tt (codes 55 56 55 56 beside the top coarse transition), where the two arrays read the same level differently.
-- fine_offset: 0.334 LSB in one of five draws at ss_cold, where the preamplifier gain changes by 7 to 11% across its common-mode step.
-- At ff_hot the fine-array testbench found that the preamplifier outputs no longer step between adjacent lines, so autozero_residual, fine_bias_recovery_pct and latch_decision_margin_ns have no value there, and one fine latch output was undecided at an encoder edge during a trim search at ff_hot, 1.98 V, -40 C (trim_undecided). In the second whole run, after the gain switches were widened, that count was 0, and instead one output was undecided in the sndr bench and one on the tt ramp (sndr_undecided, ramp_undecided), which shows how close the slow fine latch sits to its read edge.
-
-- vbias of the fine arrays alternates by about 4% from one cycle to the next (bias_recovery, fine_bias_recovery_pct), and vlatch by up to 1.3% at ss_cold.
-- The fine latches take 1 to 2.5 ns to split their outputs, while their array's lines open 0.1 ns after the strobe (latch_decision_margin_ns).
-- The latch offset is 7.4 to 8.2 mV at 3 sigma at tt against 6 mV (latch_offset).
-- The fine preamplifier gain is about 7.6 at ff_hot against 8 (fine_gain), and changes by 5.5% across its common-mode step at tt against 5% (fine_gain_change_pct).
-- VCMR moves by 1.97 mV between the two ends of the input range at ss_cold against 1.3 mV (vcmr_input_shift).
+- bias_recovery (1.64% at ss_cold) and fine_bias_recovery_pct (4.3% at ss_cold, 3.4% at tt): vbias, after the three attempts described above. Each reset joins 22 plates whose common mode follows the lines of the sample before; a driver of lower impedance, or a reset that leaves the plates' common mode where it was, is the next step.
+- latch_offset: 9.9 to 12.8 mV at 3 sigma against 6 mV, the price of the shorter latch pair that made the decision margin. It is 0.1 LSB at the preamplifier input at tt.
+- fine_gain (5.99 at ss_cold in the worst draw) and fine_gain_change_pct (6.4 to 12.5% against 5%): the preamplifier output common mode now follows the local reference at every corner, but the pair still loses gain across its own common-mode step. The plan's fallback for this is two ladders in opposite directions.
+- vcmr_input_shift: 1.85 mV at ss_cold against 1.3 mV, after three buffers.
+- At the crossed corner ff, 1.62 V, 85 C (doc/crossed_corners.md) the convert bench gives 2 LSB. Probing found the cause: an array that takes the lines while they still carry the previous subrange kicks its plates up by up to 0.5 V, the preamplifier input reaches 1.53 V against wells on vbias at 1.26 V, and the forward-biased junctions of the reset switches move about 1.3 LSB of charge across the cross-coupled reset. Not mended yet.
+- At 1.98 V and -40 C (crossed corners) the decision margin falls to 0.001 to 0.01 ns, because the array chain opens the lines 0.58 to 0.79 ns after the strobe there; the convert bench shows no error or undecided output at those corners.
