@@ -21,22 +21,22 @@ Every circuit is a hand-written ngspice subcircuit on the PDK's devices, one blo
 
 ## Results
 
-The figures below come from the whole sign-off run (`signoff run signoff/twostep.toml`, as `.ci/run` calls it) of commit 037bfe0 in a clean clone with an empty HOME, on the schematic with estimated wire loads, since no block is drawn yet. Where a row has mismatch draws, the worst draw is given. The later commits widen the gain switches by 15% (a change of about 0.01 LSB in any threshold), move the clock gap arithmetic into the measurement package and update the pending list and the documents. A second whole run in a clean clone of commit bc2d037, with those changes, gave the same verdict on every row but three undecided counts: sndr_undecided and ramp_undecided each read 1 at tt (one fine latch output undecided at an encoder edge), and trim_undecided read 0 at every point. The pending list follows that second run.
+The figures below come from the whole sign-off run (`signoff run signoff/twostep.toml`, as `.ci/run` calls it) of commit e15592a in a clean clone with an empty HOME, on the schematic with estimated wire loads, since no block is drawn yet. Where a row has mismatch draws, the worst draw is given. The commit after it changes only documents.
 
 | Row | Limit | Worst figure, where, and the spread over runs | Status |
 |---|---|---|---|
 | function_tt | at most 1 | 0 LSB at tt | met |
-| function | at most 1 | 1 LSB at ss_cold; 3 values from 0 to 1 | met |
+| function | at most 1 | 0 LSB at tt; 3 values from 0 to 0 | met |
 | missing_codes | at most 0 | 0 at tt; 3 values from 0 to 0 | met |
-| monotonic | at most 0 | 1 at tt; 3 values from 0 to 1, 1 outside | unmet |
-| overrange | at most 1 | 2 LSB at ss_cold sample 1; 6 values from 1 to 2, 2 outside | unmet |
-| sndr | at least 34 | 36.52 dB at tt | met |
-| fine_offset | at most 0.3 | 0.3336 LSB at ss_cold sample 2; 15 values from 0.1309 to 0.3336, 1 outside | unmet |
-| gain_error | at least -1, at most 1 | 0.5 LSB at tt temp=85 vdd=1.62; 12 values from -0.25 to 0.5 | met |
-| offset_error | at least -1, at most 1 | 0.375 LSB at tt temp=85 vdd=1.62; 12 values from -0.25 to 0.375 | met |
-| power | at most 11 | 7.42701 mW at tt | met |
+| monotonic | at most 0 | 0 at tt; 3 values from 0 to 0 | met |
+| overrange | at most 1 | 1 LSB at tt sample 1; 6 values from 1 to 1 | met |
+| sndr | at least 34 | 37.17 dB at tt | met |
+| fine_offset | at most 0.3 | 0.199 LSB at ff_hot sample 5; 15 values from 0.1066 to 0.199 | met |
+| gain_error | at least -1, at most 1 | 0.75 LSB at ff_hot temp=85 vdd=1.62; 12 values from 0 to 0.75 | met |
+| offset_error | at least -1, at most 1 | 0.125 LSB at tt temp=-40 vdd=1.62; 12 values from 0 to 0.125 | met |
+| power | at most 11 | 8.0198 mW at tt | met |
 | autozero_stability | at least 60 | 66.975 deg at ff_hot; 3 values from 66.975 to 70.187 | met |
-| bias_startup | at most 500 | 414.167 ns at ss_cold; 3 values from 0 to 414.17 | met |
+| bias_startup | at most 500 | 258.817 ns at ss_cold; 3 values from 0 to 258.82 | met |
 | model_match |  | not measured | not built |
 | logic_bench |  | not measured | not built |
 | logic_reset |  | not measured | not built |
@@ -48,55 +48,54 @@ The project's own rows, from the same run:
 
 | Row | Limit | Worst figure, where, and the spread over runs | Status |
 |---|---|---|---|
-| clock_edge_separation | at least 0.1 | 0.1421 ns at ff_hot; 3 values from 0.1421 to 0.16954 | met |
-| encoder_hold | at least 1 | 1.9328 ns at ff_hot; 3 values from 1.9328 to 3.36 | met |
-| coarse_load_delay | at most 1.5 | 1.34113 ns at ss_cold; 3 values from 0.6386 to 1.3411 | met |
+| clock_edge_separation | at least 0.1 | 0.1506 ns at ff_hot; 3 values from 0.1506 to 0.3697 | met |
+| encoder_hold | at least 1 | 1.9455 ns at ff_hot; 3 values from 1.9455 to 3.4115 | met |
+| coarse_load_delay | at most 1.5 | 1.3411 ns at ss_cold; 3 values from 0.6345 to 1.3411 | met |
 | th_settle | at most 1.6 | 0.395 mV at ss_cold; 3 values from 0.1002 to 0.395 | met |
 | front_end_gain | at least 0.815, at most 0.865 | 0.835536 at ff_hot; 3 values from 0.83554 to 0.84247 | met |
 | follower_common_mode | at most 30 | 11.603 mV at ss_cold; 3 values from 6.1155 to 11.603 | met |
 | bias_loop_gain | at most 0.9 | 0.6063 at ff_hot; 3 values from 0.5876 to 0.6063 | met |
-| trim_offset_step_min | at least 0.45 | 0.49737 LSB at ss_cold; 3 values from 0.49737 to 0.50168 | met |
-| trim_offset_step_max | at most 0.55 | 0.50298 LSB at ff_hot; 3 values from 0.49889 to 0.50298 | met |
-| trim_gain_step_min | at least 0.45 | 0.47398 LSB at ss_cold; 3 values from 0.47398 to 0.47733 | met |
-| trim_gain_step_max | at most 0.55 | 0.51393 LSB at ff_hot; 3 values from 0.51036 to 0.51393 | met |
-| trim_offset_range | at least 7 | 7.46971 LSB at ss_cold; 3 values from 7.4697 to 7.5352 | met |
-| trim_gain_range | at least 7 | 7.38959 LSB at ss_cold; 3 values from 7.3896 to 7.4362 | met |
-| trim_switch_ratio | at most 0.1 | 0.08168 % at ff_hot; 3 values from 0.06986 to 0.08168 | met |
-| line_settle | at most 0.1 | 0.03659 LSB at ss_cold; 3 values from 0.00037 to 0.03659 | met |
+| trim_offset_step_min | at least 0.45 | 0.4973 LSB at ss_cold; 3 values from 0.4973 to 0.50168 | met |
+| trim_offset_step_max | at most 0.55 | 0.50306 LSB at ff_hot; 3 values from 0.49889 to 0.50306 | met |
+| trim_gain_step_min | at least 0.45 | 0.47406 LSB at ss_cold; 3 values from 0.47406 to 0.47741 | met |
+| trim_gain_step_max | at most 0.55 | 0.51316 LSB at ff_hot; 3 values from 0.51044 to 0.51316 | met |
+| trim_offset_range | at least 7 | 7.46964 LSB at ss_cold; 3 values from 7.4696 to 7.5352 | met |
+| trim_gain_range | at least 7 | 7.39316 LSB at ss_cold; 3 values from 7.3932 to 7.4383 | met |
+| trim_switch_ratio | at most 0.1 | 0.07112 % at ff_hot; 3 values from 0.06081 to 0.07112 | met |
+| line_settle | at most 0.1 | 0.03696 LSB at ss_cold; 3 values from 0.00039 to 0.03696 | met |
 | coarse_decisions | at most 0 | 0 at tt; 3 values from 0 to 0 | met |
-| autozero_residual | at most 1.3 mV | 0.158 mV at tt, 0.133 mV at ss_cold; no value at ff_hot, where the fine_array post script stops | unmet (no value at ff_hot) |
-| fine_bias_recovery_pct | at most 1% | 11.0% at tt, 9.7% at ss_cold (vbias); no value at ff_hot | unmet |
-| latch_decision_margin_ns | at least 0.2 ns | -1.99 ns at tt, -2.87 ns at ss_cold; no value at ff_hot | unmet |
-| fine_gain | at least 8 | 7.4385 at ss_cold sample 3; 15 values from 7.4385 to 10.816, 4 outside | unmet |
-| fine_gain_change_pct | at most 5 | 13.6329 % at ff_hot sample 1; 15 values from 5.2724 to 13.633, 15 outside | unmet |
-| latch_offset | at most 6 mV | 8.23 mV at tt sample 1, 7.74 mV at ss_cold sample 1; no value in either ff_hot draw, where a latch never changed its decision over the ramp | unmet |
+| autozero_residual | at most 1.3 | 0.2199 mV at tt; 3 values from 0.1719 to 0.2199 | met |
+| fine_bias_recovery_pct | at most 1 | 4.2636 % at ss_cold; 3 values from 0.5136 to 4.2636, 2 outside | unmet |
+| latch_decision_margin_ns | at least 0.2 | 0.236 ns at tt; 3 values from 0.236 to 0.3912 | met |
+| fine_gain | at least 8 | 5.9867 at ss_cold sample 4; 15 values from 5.9867 to 11.681, 4 outside | unmet |
+| fine_gain_change_pct | at most 5 | 12.4984 % at ss_cold sample 4; 15 values from 6.3647 to 12.498, 15 outside | unmet |
+| latch_offset | at most 6 | 12.7822 mV at ss_cold sample 1; 6 values from 9.9418 to 12.782, 6 outside | unmet |
 | convert_undecided | at most 0 | 0 at tt; 3 values from 0 to 0 | met |
 | sndr_undecided | at most 0 | 0 at tt | met |
 | ramp_undecided | at most 0 | 0 at tt; 3 values from 0 to 0 | met |
-| trim_undecided | at most 0 | 1 at ff_hot temp=-40 vdd=1.98; 12 values from 0 to 1, 1 outside | unmet |
+| trim_undecided | at most 0 | 0 at tt temp=-40 vdd=1.62; 12 values from 0 to 0 | met |
 | overrange_undecided | at most 0 | 0 at tt sample 1; 6 values from 0 to 0 | met |
-| bias_recovery | at most 1 | 5.29 % at ss_cold; 3 values from 3.5396 to 5.29, 3 outside | unmet |
-| gate_stress | at most 1.98 | 1.9167 V at ff_hot; 3 values from 1.6413 to 1.9167 | met |
-| vcmr_input_shift | at most 1.3 | 1.9318 mV at ss_cold; 3 values from 0.1141 to 1.9318, 1 outside | unmet |
-| vcmr_load_shift | at most 3.3 | 2.9454 mV at ff_hot; 3 values from 0.9848 to 2.9454 | met |
-| coarse_gate_stress | at most 1.98 | 1.9547 V at ff_hot; 3 values from 1.6637 to 1.9547 | met |
+| bias_recovery | at most 1 | 1.6413 % at ss_cold; 3 values from 0.5006 to 1.6413, 1 outside | unmet |
+| gate_stress | at most 1.98 | 1.922 V at ff_hot; 3 values from 1.6469 to 1.922 | met |
+| vcmr_input_shift | at most 1.3 | 1.7059 mV at ss_cold; 3 values from 0.245 to 1.7059, 1 outside | unmet |
+| vcmr_load_shift | at most 3.3 | 2.3688 mV at ff_hot; 3 values from 1.2269 to 2.3688 | met |
+| coarse_gate_stress | at most 1.98 | 1.9777 V at ff_hot; 3 values from 1.6602 to 1.9777 | met |
 
-
-Rows that are not met stand in `signoff/pending` with their figures and reasons. The encoder, the real-number model, the flow script and the drawn fine array are not built yet, so the rows model_match, logic_bench, logic_reset and flow_* are not measured. `doc/crossed_corners.md` gives each block's shortest bench at the six crossed corners.
+Rows that are not met stand in `signoff/pending` with their figures, reasons and attempts. The encoder, the real-number model, the flow script and the drawn fine array are not built yet, so the rows model_match, logic_bench, logic_reset and flow_* are not measured. `doc/crossed_corners.md` gives each block's shortest bench at the six crossed corners, from one sweep of this design on the schematic: at ff, 1.62 V, 85 C the convert bench reads up to 2 LSB wrong, and at 1.98 V, -40 C the latch decision margin falls to about zero; both are listed there with their causes and are not mended yet.
 
 ## Simulation cost
 
 The core has 1,650 MOSFET instances (8,261 counting multipliers) against a budget of 1,500, 10% over. The two fine arrays (464) and the 29 latches (319) are the largest shares, then the clock generator (222), the switch matrix (140), the gain trim decoder (136) and the coarse register with its decode (121). The coarse flash is 110 with its shared switch drivers, and the OFFSET select is a 38-device tree inside the ladder.
 
-The whole sign-off run of commit 4ce1a0a (the design before its last two fine-array changes, which alter device sizes and multipliers only) logged, from its command benches, 9.6 to 13.2 s of ngspice CPU a clock cycle on one thread, with 177 to 196 timepoints a cycle (146 to 158 accepted), against a budget of about 7 s and 140 timepoints. These times were taken with eight simulations sharing the eight cores.
+The whole sign-off run above (commit e15592a) logged, from its command benches, 9.3 to 15.9 s of ngspice CPU a clock cycle on one thread, 10.0 s at tt on the ramp, with 176 to 193 timepoints a cycle (146 to 157 accepted), against a budget of about 7 s and 140 timepoints. These times were taken with eight simulations sharing the eight cores, so they overstate the CPU of an idle machine.
 
 | Bench | Runs | Cycles | ngspice CPU |
 |---|---|---|---|
-| ramp (trim search, 128 samples) | 3 | 448 | 77 minutes |
-| overrange (trim, seven transitions, levels beside them) | 6 | 547 | 100 minutes |
-| trim (trim, then T1 and T63 at the point) | 12 | 422 | 88 minutes |
+| ramp (trim search, 128 samples) | 3 | 448 | 74 minutes |
+| overrange (trim, seven transitions, levels beside them) | 6 | 547 | 95 minutes |
+| trim (trim, then T1 and T63 at the point) | 12 | 422 | 97 minutes |
 
-A search costs 17.6 cycles for both transitions, a ramp run 149 cycles, an overrange run 91 and a trim run 35, within the plan's 20, 150, 95 and 40. That run took 47 minutes of wall time for its rows and 3.5 minutes for the planted fault on the 8 cores of this machine, at most about 400 core-minutes, against the plan's 312. On a machine of this kind with 2 cores the same run needs over three hours, which is over CI's 120-minute limit, so the next cost cuts (one minus-side switch pair per fine array instead of eleven, a nine-device latch, fewer clock edges) come before anything that adds simulation.
+A search costs 17.6 cycles for both transitions, a ramp run 149 cycles, an overrange run 91 and a trim run 35, within the plan's 20, 150, 95 and 40. The whole `.ci/run` took 54.5 minutes of wall time on the 8 cores of this machine: 50 minutes for the rows, 4.6 minutes for the planted fault, at most about 440 core-minutes, against the plan's 312. On a machine of this kind with 2 cores the same run needs over three and a half hours, which is over CI's 120-minute limit, so the next cost cuts (one minus-side switch pair per fine array instead of eleven, a nine-device latch, fewer clock edges) come before anything that adds simulation.
 
 ## Tools
 

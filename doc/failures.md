@@ -132,11 +132,11 @@ Each entry gives what failed, its cause and the fix. Figures come from the schem
 
 ## Open misses
 
-These rows are not met and stand in `signoff/pending` with their figures. The figures are from block runs of the final design on the schematic (`signoff sim`, the same decks and seeds as the whole run); the whole sign-off runs named in README give the rest. Every locked transistor row of the corners is met: the three that were missed (overrange, monotonic, fine_offset) were fixed by the latch timing, the line switches and the preamplifier loads above.
+These rows are not met and stand in `signoff/pending` with their figures. The figures are from the whole sign-off run of commit e15592a in a clean clone, on the schematic, except the two crossed-corner lines, which come from the crossed sweep of the same design. Every locked transistor row of the corners is met: the three that were missed (overrange, monotonic, fine_offset) were fixed by the latch timing, the line switches and the preamplifier loads above.
 
 - bias_recovery (1.64% at ss_cold) and fine_bias_recovery_pct (4.3% at ss_cold, 3.4% at tt): vbias, after the three attempts described above. Each reset joins 22 plates whose common mode follows the lines of the sample before; a driver of lower impedance, or a reset that leaves the plates' common mode where it was, is the next step.
 - latch_offset: 9.9 to 12.8 mV at 3 sigma against 6 mV, the price of the shorter latch pair that made the decision margin. It is 0.1 LSB at the preamplifier input at tt.
 - fine_gain (5.99 at ss_cold in the worst draw) and fine_gain_change_pct (6.4 to 12.5% against 5%): the preamplifier output common mode now follows the local reference at every corner, but the pair still loses gain across its own common-mode step. The plan's fallback for this is two ladders in opposite directions.
-- vcmr_input_shift: 1.85 mV at ss_cold against 1.3 mV, after three buffers.
+- vcmr_input_shift: 1.71 mV at ss_cold against 1.3 mV, after three buffers.
 - At the crossed corner ff, 1.62 V, 85 C (doc/crossed_corners.md) the convert bench gives 2 LSB. Probing found the cause: an array that takes the lines while they still carry the previous subrange kicks its plates up by up to 0.5 V, the preamplifier input reaches 1.53 V against wells on vbias at 1.26 V, and the forward-biased junctions of the reset switches move about 1.3 LSB of charge across the cross-coupled reset. Not mended yet.
 - At 1.98 V and -40 C (crossed corners) the decision margin falls to 0.001 to 0.01 ns, because the array chain opens the lines 0.58 to 0.79 ns after the strobe there; the convert bench shows no error or undecided output at those corners.
