@@ -85,9 +85,9 @@ Rows that are not met stand in `signoff/pending` with their figures, reasons and
 
 ## Simulation cost
 
-The core has 1,650 MOSFET instances (8,261 counting multipliers) against a budget of 1,500, 10% over. The two fine arrays (464) and the 29 latches (319) are the largest shares, then the clock generator (222), the switch matrix (140), the gain trim decoder (136) and the coarse register with its decode (121). The coarse flash is 110 with its shared switch drivers, and the OFFSET select is a 38-device tree inside the ladder.
+The core has 1,650 MOSFET instances (8,261 counting multipliers) against a budget of 1,500, 10% over. The two fine arrays (464) and the 29 latches (319) are the largest shares, then the clock generator (222), the switch matrix (140), the gain trim decoder (136) and the coarse register with its decode (121). The coarse flash is 110 with its shared switch drivers, and the OFFSET select is a 38-device tree inside the ladder. The count was 2,119 before the cost cuts; it stays over the budget because the cuts that remain (one minus-side switch pair per fine array, 40 instances; shared minus-side coarse switches, 18; a nine-device latch, 58) change the arrays and latches that the corner repairs were still moving, and the repairs themselves added 14 (the early strobe gates, the PMOS coupling-reset drivers and the vlatch follower's well).
 
-The whole sign-off run above (commit e15592a) logged, from its command benches, 9.3 to 15.9 s of ngspice CPU a clock cycle on one thread, 10.0 s at tt on the ramp, with 176 to 193 timepoints a cycle (146 to 157 accepted), against a budget of about 7 s and 140 timepoints. These times were taken with eight simulations sharing the eight cores, so they overstate the CPU of an idle machine.
+The whole sign-off run above (commit e15592a) logged, from its command benches, 9.3 to 15.9 s of ngspice CPU a clock cycle on one thread, 10.0 s at tt on the ramp, with 176 to 193 timepoints a cycle (146 to 157 accepted), against a budget of about 7 s and 140 timepoints. The timepoints stay near 180 because every cycle still has five clusters of edges (the rising edge with both strobes, the array switch-over about 1 ns later, the register load, the falling edge, and the end of the fine strobe 2 ns after it), and the CPU a cycle follows the instances and the timepoints. These times were taken with eight simulations sharing the eight cores, so they overstate the CPU of an idle machine.
 
 | Bench | Runs | Cycles | ngspice CPU |
 |---|---|---|---|
