@@ -71,7 +71,7 @@ xpdrv pbuf p vdd vss cg_inv wn=0.84 wp=1.68
 
 * Fine latch strobes rise straight from the buffered clock, gated by P, which is steady
 * for 12 ns on either side of the rising edge. The array's lines open about 1 ns after
-* the clock edge (the select flip-flop and two taps of its chain), so the latches get
+* the clock edge (the select flip-flop and three taps of its chain), so the latches get
 * that long to decide before anything moves their inputs. Each strobe is then held by
 * the select chain and ends about 2 ns after the falling edge, gated by P delayed:
 * the encoder has read them by then, and the array, already in reset, has the
