@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit tools machine signoff convert clock ramp crossed crossed-doc clean
+.PHONY: all test unit tools machine layout layout-picture signoff convert clock ramp crossed crossed-doc clean
 
 all: test
 
@@ -21,12 +21,19 @@ machine:
 	done
 	@[ -d "$${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "missing the SKY130 PDK under $${PDK_ROOT:-/opt/pdk}"; exit 1; }
 
+# Draw the fine array; the picture in doc/ is made by the same script
+layout:
+	$(PYTHON) layout/fine_array.py --out build/gds/fine_array.gds
+
+layout-picture:
+	$(PYTHON) layout/fine_array.py --out build/gds/fine_array.gds --png doc/fine_array_layout.png
+
 # Unit tests of the measurement package
 unit: tools
 	$(PYTHON) -m pytest -q tests
 
 # Sign-off of every configuration; prints the pending list at the end
-signoff: machine
+signoff: machine layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

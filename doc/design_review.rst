@@ -84,9 +84,10 @@ covers a case yet, the row says so.
        threshold difference skips codes or steps down.
      - serious
      - A to B threshold difference under 0.25 LSB at 3 sigma.
-     - The rows ``missing_codes`` and ``monotonic``. The project row on the
-       A to B difference of both arrays is not built yet and stands in the
-       pending list.
+     - The rows ``missing_codes`` and ``monotonic``, and the project row
+       ``ab_threshold_difference`` (both extracted arrays at mid-scale, the
+       worst A to B difference of the 11 preamplifiers in each of 5 draws at
+       every corner).
    * - 9
      - Drift after trim exceeded the 1 LSB gain and offset rows.
      - serious

@@ -11,6 +11,7 @@ PREAMPS = range(11)
 READ_LEAD = 0.2e-9
 FIT_SPAN_LSB = 2.2
 LEVEL_SPLIT = 0.2
+LEVELS = ("mid", "low", "high")
 
 VECTORS = (["stb", "trkh", "vhp", "vhn", "vcmr"] + [f"r{j}" for j in PREAMPS]
            + [f"op{j}" for j in PREAMPS] + [f"on{j}" for j in PREAMPS])
@@ -20,14 +21,17 @@ class MeasureError(ValueError):
     pass
 
 
-def conversions(time, columns):
+def conversions(time, columns, held=("vhp", "vhn"), outputs=("op", "on")):
     """One entry per strobe after the first: the level name and, per preamplifier, (residue_v, output_v).
 
     The residue is the held difference when the array samples (the last fall of
     trkh) less the line's threshold (line - vcmr) just before the strobe. The
     level follows from line 5 against vcmr: its subrange is the low end, the
-    middle or the high end.
+    middle or the high end. `held` names the array's held nodes and `outputs`
+    the prefixes of its preamplifier outputs.
     """
+    held_p, held_n = held
+    out_p, out_n = outputs
     supply = max(columns["stb"])
     if supply < 1.0:
         raise MeasureError("the strobe never reaches a logic high")
@@ -38,8 +42,8 @@ def conversions(time, columns):
         taken = [sample for sample in samples if sample < strobe]
         if not taken:
             raise MeasureError(f"no sample before the strobe at {strobe * 1e9:.2f} ns")
-        held = (waveform.value_at(time, columns["vhp"], taken[-1])
-                - waveform.value_at(time, columns["vhn"], taken[-1]))
+        difference = (waveform.value_at(time, columns[held_p], taken[-1])
+                      - waveform.value_at(time, columns[held_n], taken[-1]))
         read = strobe - READ_LEAD
 
         def at(name):
@@ -48,7 +52,8 @@ def conversions(time, columns):
         vcmr = at("vcmr")
         middle = at("r5") - vcmr
         level = "low" if middle < -LEVEL_SPLIT else "high" if middle > LEVEL_SPLIT else "mid"
-        points = [(held - (at(f"r{j}") - vcmr), at(f"op{j}") - at(f"on{j}")) for j in PREAMPS]
+        points = [(difference - (at(f"r{j}") - vcmr), at(f"{out_p}{j}") - at(f"{out_n}{j}"))
+                  for j in PREAMPS]
         found.append((level, points))
     return found
 
@@ -78,10 +83,10 @@ def residual(offsets):
     return abs(centre) + 3 * sigma
 
 
-def measure(found, lsb=INTERNAL_LSB, span=FIT_SPAN_LSB):
+def measure(found, lsb=INTERNAL_LSB, span=FIT_SPAN_LSB, levels=LEVELS):
     """Return {level: (gains, offsets_lsb)} with one entry per preamplifier."""
     results = {}
-    for level in ("mid", "low", "high"):
+    for level in levels:
         rows = [points for name, points in found if name == level]
         if not rows:
             raise MeasureError(f"no conversion at the {level} level")

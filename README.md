@@ -83,9 +83,27 @@ The project's own rows, from the same run:
 
 Rows that are not met stand in `signoff/pending` with their figures, reasons and attempts. The encoder, the real-number model, the flow script and the drawn fine array are not built yet, so the rows model_match, logic_bench, logic_reset and flow_* are not measured. `doc/crossed_corners.md` gives each block's shortest bench at the six crossed corners, from one sweep of this design on the schematic: at ff, 1.62 V, 85 C the convert bench reads up to 2 LSB wrong, and at 1.98 V, -40 C the latch decision margin falls to about zero; both are listed there with their causes and are not mended yet.
 
+## Layout
+
+One fine array is drawn, and both arrays A and B are simulated from its extraction in every bench of `signoff/twostep.toml`. The other blocks are simulated from their schematics with estimated wire loads.
+
+![Fine array layout](doc/fine_array_layout.png)
+
+`layout/fine_array.py` draws the array with klayout.db into `build/gds/fine_array.gds` (`make layout`), and `make layout-picture` also renders the picture above from the same script. The eleven preamplifiers sit in one row at a 24 um pitch, each mirrored about its own axis, and the lines enter every preamplifier from the lower edge. The local bias, the phase complements and the two gate-line bootstraps sit at the left end, with the vbias and vlatch decoupling capacitors. Horizontal met3 buses cross the row in three groups: the held nodes, VCMR, the supplies and the switched lines below the input capacitors, the array bias and az_b in the middle, and the load bias, vlatch and the coupling-reset line above. Supply buses separate the held nodes, VCMR and the switching lines from one another.
+
+| Structure | Matching |
+|---|---|
+| input pair | four 3/0.4 fingers a side in the order A A B B B B A A, sources at both ends, every drain strip shared by two fingers |
+| cascodes | four islands A B B A above the pair's drains |
+| input and coupling capacitors | two rows of 22 MIM capacitors (7.07 and 10 um) with a dummy tied to VSS at each end |
+| gate-side wiring | gp carries a met3 run that mirrors gn's, so both gate nodes carry the same wiring capacitance |
+| current mirrors | every pgate PMOS is a 4/1 unit except the 6/1 load sources, the widths that set the load ratio |
+
+`signoff run signoff/fine_array.toml` runs KLayout's and Magic's DRC with the kit's rules, extracts the layout with Magic (capacitance only, no wire resistance), matches it to `cells/fine_array.spice` with netgen, and simulates the extraction on `benches/fine_block.sp`, where sources stand for the lines, VCMR, the held input and nbias through the impedances of the blocks that drive them. The array is 29,241 um2. A planted layout fault (the input capacitor's top plate dropped onto the az_b bus) must fail LVS. Magic extracts no well junctions, so the junction between the vlatch follower's p-well and its deep n-well is not in the extracted netlist.
+
 ## Simulation cost
 
-The core has 1,650 MOSFET instances (8,261 counting multipliers) against a budget of 1,500, 10% over. The two fine arrays (464) and the 29 latches (319) are the largest shares, then the clock generator (222), the switch matrix (140), the gain trim decoder (136) and the coarse register with its decode (121). The coarse flash is 110 with its shared switch drivers, and the OFFSET select is a 38-device tree inside the ladder. The count was 2,119 before the cost cuts; it stays over the budget because the cuts that remain (one minus-side switch pair per fine array, 40 instances; shared minus-side coarse switches, 18; a nine-device latch, 58) change the arrays and latches that the corner repairs were still moving, and the repairs themselves added 14 (the early strobe gates, the PMOS coupling-reset drivers and the vlatch follower's well).
+The core's schematic has 1,648 MOSFET instances against a budget of 1,500, 10% over. The two fine arrays (462) and the 29 latches (319) are the largest shares, then the clock generator (222), the switch matrix (140), the gain trim decoder (136) and the coarse register with its decode (121). The coarse flash is 110 with its shared switch drivers, and the OFFSET select is a 38-device tree inside the ladder. The sign-off simulates the extracted fine array, in which every finger is an instance of its own: 437 MOSFETs an array instead of 231, so the simulated core has 2,060, 37% over the budget. The common-centroid pair (eight fingers a preamplifier), the tails (four) and the follower (32) are most of the difference. The count was 2,119 before the cost cuts; it stays over the budget because the cuts that remain (one minus-side switch pair per fine array, 40 instances; shared minus-side coarse switches, 18; a nine-device latch, 58) change the arrays and latches that the corner repairs were still moving.
 
 The whole sign-off run above (commit e15592a) logged, from its command benches, 9.3 to 15.9 s of ngspice CPU a clock cycle on one thread, 10.0 s at tt on the ramp, with 176 to 193 timepoints a cycle (146 to 157 accepted), against a budget of about 7 s and 140 timepoints. The timepoints stay near 180 because every cycle still has five clusters of edges (the rising edge with both strobes, the array switch-over about 1 ns later, the register load, the falling edge, and the end of the fine strobe 2 ns after it), and the CPU a cycle follows the instances and the timepoints. These times were taken with eight simulations sharing the eight cores, so they overstate the CPU of an idle machine.
 
@@ -106,6 +124,8 @@ A search costs 17.6 cycles for both transitions, a ramp run 149 cycles, an overr
 | SKY130 PDK | `$PDK_ROOT/sky130A`, models from `libs.tech/combined` |
 | Python 3.11 with pytest | the measurement package and its tests; `make` installs pytest through pip where it is missing |
 | GNU make | the commands below |
+| KLayout Python module (klayout.db) | draws the fine array; `.ci/run` installs it through pip where it is missing |
+| Magic, netgen, KLayout | DRC, extraction and LVS of the drawn array, run by `signoff` |
 
 ## Commands
 
@@ -116,7 +136,7 @@ You run two commands from the project's root on a fresh machine:
 | `make convert` | simulates the whole converter at typical on 16 samples whose subrange changes every sample and prints each code error and `max_code_error_lsb` |
 | `make test` | installs pytest where it is missing, runs the unit tests of the measurement package, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `.ci/run` installs the test tools and calls it |
 
-`make clock` and `make ramp` run the clock edge order and the trimmed ramp alone at tt. `make crossed` runs each block's shortest testbench at the six crossed corners of `sweeps/crossed.toml`, outside CI, and writes `doc/crossed_corners.md`. `signoff sim signoff/twostep.toml BENCH --corner CORNER` runs any bench at one corner (tt, ss_cold or ff_hot).
+`make layout` draws the fine array into `build/gds/`, which every sign-off run needs. `make clock` and `make ramp` run the clock edge order and the trimmed ramp alone at tt. `make crossed` runs each block's shortest testbench at the six crossed corners of `sweeps/crossed.toml`, outside CI, and writes `doc/crossed_corners.md`. `signoff sim signoff/twostep.toml BENCH --corner CORNER` runs any bench at one corner (tt, ss_cold or ff_hot).
 
 ## Ports
 
@@ -147,7 +167,7 @@ The reference string is 2.5 kohm (each main segment is eight unit resistors in p
 
 The fine latch strobes end about 2 ns after the falling edge instead of at the next strobe of their array, so that the latch's reset kick lands while the array is in reset.
 
-The well junctions of the follower and matrix wells are the drain and source junctions of minimum MOSFETs held off inside each well, sized to the estimated well capacitance, because the kit's well diodes stop ngspice with a time step too small.
+The well junctions of the source-follower and matrix wells are the drain and source junctions of minimum MOSFETs held off inside each well, sized to the estimated well capacitance, because the kit's well diodes stop ngspice with a time step too small. The drawn fine array has no such device, since its extraction carries no well junctions.
 
 ## Further documents
 

@@ -112,6 +112,22 @@ Each entry gives what failed, its cause and the fix. Figures come from the schem
 
 **The latch offset bench read kicked inputs.** Twenty latches kicked their shared inputs, so the input read at the strobe was not monotonic. Fix: the bench reads the source difference 0.3 ns before each strobe.
 
+## Fine array layout
+
+Figures in this section come from fine_offset runs at tt without mismatch unless a draw is named, on the array extracted from `layout/fine_array.py` or on the schematic written with the drawn fingers.
+
+**The drawn units lowered the preamplifier gain.** The first drawing built each 6/1 load source as two 3/1 fingers, and then every pgate PMOS as 2/1 units so that the load was exactly three units. The narrow units have a lower output resistance in the kit's models, and the gain at the latch input fell from 9.8 to 8.7 on the schematic with the drawn fingers, and to 8.1 on the extraction. Splitting the pair into 6 um fingers did not move it (8.72 against 8.70). Fix: the loads are one 6/1 finger again and every other pgate PMOS is a 4/1 unit, the widths that set the 1.5 ratio in the schematic.
+
+**VCMR ran beside vhp.** In the first bus order the vcmr bus lay next to the vhp bus along the whole row, 32 fF between them, and the step of the held input at the end of each conversion moved VCMR and the plates by 0.2 to 0.5 mV just before the strobe. The extracted array read 0.17 LSB more offset than the schematic at mid-scale. Fix: the low buses run vhp, vhn, vss, vcmr, vdd and then the switched lines, and az_b and crst_hold_b lie beside vss instead of vbias and vlatch.
+
+**The gate nodes carried unequal wiring.** gn reached its resistor over 12 um of met3 from the upper gate bar and gp over 4 um of met2 from the lower one (4.1 against 5.4 fF in the extraction), and the offset moved with the line common mode: +0.19 LSB at the low level and -0.03 at the high one. Fix: gp carries a met3 run that mirrors gn's, and the two now differ by 0.06 fF. The low and high levels then read +0.07 to +0.11 LSB at ss_cold.
+
+**The A B B A pair left its drains unequal.** The A drains were the end strips of the diffusion and the B drain the shared middle strip, so kp carried about 3 fF more junction than kn. Fix: the pair is A A B B B B A A with four 3/0.4 fingers a side, sources at both ends and every drain strip shared by two fingers. This did not move the offset (0.140 LSB residual before and after at tt), so the unequal drains were not its cause.
+
+**A systematic offset of +0.03 to +0.11 LSB remains in the extraction.** With every parasitic capacitor removed from the extracted netlist the offsets return to those of the schematic (-0.03 to +0.05 LSB); removing only those on the gate-side nodes takes the low level from +0.08 to +0.01 and raises the high level from +0.09 to +0.12, and removing those on the outputs, the latch inputs, the plates or the pair's drains and sources moves each level by 0.03 LSB at most. The cause is spread over the gate-side wiring and is not found. With mismatch, fine_offset reads at most 0.215 LSB at tt and 0.245 at ff_hot over the draws run here, and 0.308 LSB in the second of five ss_cold draws, where the preamplifier gain is 5.4.
+
+**LVS found three shorts while the bias block was drawn:** the az input line over the via of a substrate tie, a met3 riser of ngate across the vbias and az_b buses, and a boost group's tie beside the vdd riser of the follower well. Each was redrawn before any simulation.
+
 ## Whole converter
 
 **The trim search stopped on a warning.** The first ramp run treated ngspice's "Dynamic gmin stepping failed", a warning after which true gmin stepping succeeds, as an error. Fix: the session matches only lines that start with "Error" or end a failed measure.
