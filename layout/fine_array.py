@@ -264,8 +264,11 @@ def mim(frame, x, y, side, plate_vias=3):
 
 
 TILE = 24.0
-LOAD_SEGMENT = 16.685
 AXIS = TILE / 2
+
+# Three 16.685 um segments, with their two extra pairs of heads, equal one 52 um load
+# resistor (52.7 kohm at tt), and fit beside the preamplifier.
+LOAD_SEGMENT = 16.685
 
 # horizontal buses on met3, by tile y
 # Supply buses separate the held nodes, vcmr and the switching lines: with vcmr beside vhp

@@ -21,67 +21,80 @@ Every circuit is a hand-written ngspice subcircuit on the PDK's devices, one blo
 
 ## Results
 
-The figures below come from the whole sign-off run (`signoff run signoff/twostep.toml`, as `.ci/run` calls it) of commit e15592a in a clean clone with an empty HOME, on the schematic with estimated wire loads, since no block is drawn yet. Where a row has mismatch draws, the worst draw is given. The commit after it changes only documents.
+The figures below come from the whole sign-off run (`make test`, as `.ci/run` calls it) of commit 58d0871 in a clean clone with an empty HOME, which took 91.5 minutes on the 8 cores of this machine. Every bench that simulates the converter or a fine array runs both arrays A and B from the extraction of the drawn array, and the column From says so; the other blocks are schematics with estimated wire loads. Where a row has mismatch draws, the worst draw is given. The commits after it change only documents, comments and the line numbers of the layout fault's patch.
 
-| Row | Limit | Worst figure, where, and the spread over runs | Status |
+The drawn array alone (`signoff run signoff/fine_array.toml`), last line `SIGNOFF PASS fine_array`:
+
+| Check or row | Limit | Figure | Status |
 |---|---|---|---|
-| function_tt | at most 1 | 0 LSB at tt | met |
-| function | at most 1 | 0 LSB at tt; 3 values from 0 to 0 | met |
-| missing_codes | at most 0 | 0 at tt; 3 values from 0 to 0 | met |
-| monotonic | at most 0 | 0 at tt; 3 values from 0 to 0 | met |
-| overrange | at most 1 | 1 LSB at tt sample 1; 6 values from 1 to 1 | met |
-| sndr | at least 34 | 37.17 dB at tt | met |
-| fine_offset | at most 0.3 | 0.199 LSB at ff_hot sample 5; 15 values from 0.1066 to 0.199 | met |
-| gain_error | at least -1, at most 1 | 0.75 LSB at ff_hot temp=85 vdd=1.62; 12 values from 0 to 0.75 | met |
-| offset_error | at least -1, at most 1 | 0.125 LSB at tt temp=-40 vdd=1.62; 12 values from 0 to 0.125 | met |
-| power | at most 11 | 8.0198 mW at tt | met |
-| autozero_stability | at least 60 | 66.975 deg at ff_hot; 3 values from 66.975 to 70.187 | met |
-| bias_startup | at most 500 | 258.817 ns at ss_cold; 3 values from 0 to 258.82 | met |
-| model_match |  | not measured | not built |
-| logic_bench |  | not measured | not built |
-| logic_reset |  | not measured | not built |
-| flow_violations |  | not measured | not built |
-| flow_slack_slow |  | not measured | not built |
-| flow_slack_fast |  | not measured | not built |
+| drc (KLayout and Magic, the kit's rules) | no error | no error | met |
+| lvs (Magic extraction, netgen) | match | matched | met |
+| drawn_residual (fine_block bench, extracted, no mismatch) | at most 0.3 | 0.2846 LSB at ss_cold; 3 values from 0.1701 to 0.2846 | met |
+| fault plate_on_wrong_net | must fail lvs | caught | met |
+
+The specification's rows (`signoff/twostep.toml`):
+
+| Row | Limit | Worst figure, where, and the spread over runs | From | Status |
+|---|---|---|---|---|
+| function_tt | at most 1 | 0 LSB at tt | extracted array | met |
+| function | at most 1 | 0 LSB at tt; 3 values from 0 to 0 | extracted array | met |
+| missing_codes | at most 0 | 0 at tt; 3 values from 0 to 0 | extracted array | met |
+| monotonic | at most 0 | 0 at tt; 3 values from 0 to 0 | extracted array | met |
+| overrange | at most 1 | 1 LSB at tt sample 1; 6 values from 1 to 1 | extracted array | met |
+| sndr | at least 34 | 37.26 dB at tt | extracted array | met |
+| fine_offset | at most 0.3 | 0.3083 LSB at ss_cold sample 2; 15 values from 0.1574 to 0.3083, 1 outside | extracted array | unmet |
+| gain_error | at least -1, at most 1 | 0.25 LSB at ff_hot temp=85 vdd=1.62; 12 values from 0 to 0.25 | extracted array | met |
+| offset_error | at least -1, at most 1 | 0.25 LSB at ff_hot temp=85 vdd=1.62; 12 values from 0 to 0.25 | extracted array | met |
+| power | at most 11 | 8.09318 mW at tt | extracted array | met |
+| autozero_stability | at least 60 | 66.975 deg at ff_hot; 3 values from 66.975 to 70.187 | schematic | met |
+| bias_startup | at most 500 | 259.093 ns at ss_cold; 3 values from 0 to 259.09 | extracted array | met |
+| model_match |  | not measured |  | not built |
+| model_sndr_19m |  | not measured | | not built |
+| logic_bench |  | not measured |  | not built |
+| logic_reset |  | not measured |  | not built |
+| flow_violations |  | not measured |  | not built |
+| flow_slack_slow |  | not measured |  | not built |
+| flow_slack_fast |  | not measured |  | not built |
 
 The project's own rows, from the same run:
 
-| Row | Limit | Worst figure, where, and the spread over runs | Status |
-|---|---|---|---|
-| clock_edge_separation | at least 0.1 | 0.1506 ns at ff_hot; 3 values from 0.1506 to 0.3697 | met |
-| encoder_hold | at least 1 | 1.9455 ns at ff_hot; 3 values from 1.9455 to 3.4115 | met |
-| coarse_load_delay | at most 1.5 | 1.3411 ns at ss_cold; 3 values from 0.6345 to 1.3411 | met |
-| th_settle | at most 1.6 | 0.395 mV at ss_cold; 3 values from 0.1002 to 0.395 | met |
-| front_end_gain | at least 0.815, at most 0.865 | 0.835536 at ff_hot; 3 values from 0.83554 to 0.84247 | met |
-| follower_common_mode | at most 30 | 11.603 mV at ss_cold; 3 values from 6.1155 to 11.603 | met |
-| bias_loop_gain | at most 0.9 | 0.6063 at ff_hot; 3 values from 0.5876 to 0.6063 | met |
-| trim_offset_step_min | at least 0.45 | 0.4973 LSB at ss_cold; 3 values from 0.4973 to 0.50168 | met |
-| trim_offset_step_max | at most 0.55 | 0.50306 LSB at ff_hot; 3 values from 0.49889 to 0.50306 | met |
-| trim_gain_step_min | at least 0.45 | 0.47406 LSB at ss_cold; 3 values from 0.47406 to 0.47741 | met |
-| trim_gain_step_max | at most 0.55 | 0.51316 LSB at ff_hot; 3 values from 0.51044 to 0.51316 | met |
-| trim_offset_range | at least 7 | 7.46964 LSB at ss_cold; 3 values from 7.4696 to 7.5352 | met |
-| trim_gain_range | at least 7 | 7.39316 LSB at ss_cold; 3 values from 7.3932 to 7.4383 | met |
-| trim_switch_ratio | at most 0.1 | 0.07112 % at ff_hot; 3 values from 0.06081 to 0.07112 | met |
-| line_settle | at most 0.1 | 0.03696 LSB at ss_cold; 3 values from 0.00039 to 0.03696 | met |
-| coarse_decisions | at most 0 | 0 at tt; 3 values from 0 to 0 | met |
-| autozero_residual | at most 1.3 | 0.2199 mV at tt; 3 values from 0.1719 to 0.2199 | met |
-| fine_bias_recovery_pct | at most 1 | 4.2636 % at ss_cold; 3 values from 0.5136 to 4.2636, 2 outside | unmet |
-| latch_decision_margin_ns | at least 0.2 | 0.236 ns at tt; 3 values from 0.236 to 0.3912 | met |
-| fine_gain | at least 8 | 5.9867 at ss_cold sample 4; 15 values from 5.9867 to 11.681, 4 outside | unmet |
-| fine_gain_change_pct | at most 5 | 12.4984 % at ss_cold sample 4; 15 values from 6.3647 to 12.498, 15 outside | unmet |
-| latch_offset | at most 6 | 12.7822 mV at ss_cold sample 1; 6 values from 9.9418 to 12.782, 6 outside | unmet |
-| convert_undecided | at most 0 | 0 at tt; 3 values from 0 to 0 | met |
-| sndr_undecided | at most 0 | 0 at tt | met |
-| ramp_undecided | at most 0 | 0 at tt; 3 values from 0 to 0 | met |
-| trim_undecided | at most 0 | 0 at tt temp=-40 vdd=1.62; 12 values from 0 to 0 | met |
-| overrange_undecided | at most 0 | 0 at tt sample 1; 6 values from 0 to 0 | met |
-| bias_recovery | at most 1 | 1.6413 % at ss_cold; 3 values from 0.5006 to 1.6413, 1 outside | unmet |
-| gate_stress | at most 1.98 | 1.922 V at ff_hot; 3 values from 1.6469 to 1.922 | met |
-| vcmr_input_shift | at most 1.3 | 1.7059 mV at ss_cold; 3 values from 0.245 to 1.7059, 1 outside | unmet |
-| vcmr_load_shift | at most 3.3 | 2.3688 mV at ff_hot; 3 values from 1.2269 to 2.3688 | met |
-| coarse_gate_stress | at most 1.98 | 1.9777 V at ff_hot; 3 values from 1.6602 to 1.9777 | met |
+| Row | Limit | Worst figure, where, and the spread over runs | From | Status |
+|---|---|---|---|---|
+| clock_edge_separation | at least 0.1 | 0.1506 ns at ff_hot; 3 values from 0.1506 to 0.3697 | schematic | met |
+| encoder_hold | at least 1 | 1.9455 ns at ff_hot; 3 values from 1.9455 to 3.4115 | schematic | met |
+| coarse_load_delay | at most 1.5 | 1.3411 ns at ss_cold; 3 values from 0.6345 to 1.3411 | schematic | met |
+| th_settle | at most 1.6 | 0.395 mV at ss_cold; 3 values from 0.1002 to 0.395 | schematic | met |
+| front_end_gain | at least 0.815, at most 0.865 | 0.835536 at ff_hot; 3 values from 0.83554 to 0.84247 | schematic | met |
+| follower_common_mode | at most 30 | 11.603 mV at ss_cold; 3 values from 6.1155 to 11.603 | schematic | met |
+| bias_loop_gain | at most 0.9 | 0.6063 at ff_hot; 3 values from 0.5876 to 0.6063 | schematic | met |
+| trim_offset_step_min | at least 0.45 | 0.4973 LSB at ss_cold; 3 values from 0.4973 to 0.50168 | schematic | met |
+| trim_offset_step_max | at most 0.55 | 0.50306 LSB at ff_hot; 3 values from 0.49889 to 0.50306 | schematic | met |
+| trim_gain_step_min | at least 0.45 | 0.47406 LSB at ss_cold; 3 values from 0.47406 to 0.47741 | schematic | met |
+| trim_gain_step_max | at most 0.55 | 0.51316 LSB at ff_hot; 3 values from 0.51044 to 0.51316 | schematic | met |
+| trim_offset_range | at least 7 | 7.46964 LSB at ss_cold; 3 values from 7.4696 to 7.5352 | schematic | met |
+| trim_gain_range | at least 7 | 7.39316 LSB at ss_cold; 3 values from 7.3932 to 7.4383 | schematic | met |
+| trim_switch_ratio | at most 0.1 | 0.07112 % at ff_hot; 3 values from 0.06081 to 0.07112 | schematic | met |
+| line_settle | at most 0.1 | 0.03696 LSB at ss_cold; 3 values from 0.00039 to 0.03696 | schematic | met |
+| coarse_decisions | at most 0 | 0 at tt; 3 values from 0 to 0 | schematic | met |
+| autozero_residual | at most 1.3 | 0.4474 mV at tt; 3 values from 0.2702 to 0.4474 | extracted array | met |
+| fine_bias_recovery_pct | at most 1 | 4.4496 % at ss_cold; 3 values from 0.6211 to 4.4496, 2 outside | extracted array | unmet |
+| latch_decision_margin_ns | at least 0.2 | 0.4348 ns at ff_hot; 3 values from 0.4348 to 0.7639 | extracted array | met |
+| fine_gain | at least 8 | 5.2054 at ss_cold sample 4; 15 values from 5.2054 to 10.084, 7 outside | extracted array | unmet |
+| fine_gain_change_pct | at most 5 | 18.2642 % at ff_hot sample 1; 15 values from 5.6471 to 18.264, 15 outside | extracted array | unmet |
+| ab_threshold_difference | at most 0.25 | 0.1274 LSB at ff_hot sample 5; 15 values from 0.0348 to 0.1274 | extracted array | met |
+| latch_offset | at most 6 | 12.7822 mV at ss_cold sample 1; 6 values from 9.9418 to 12.782, 6 outside | schematic | unmet |
+| convert_undecided | at most 0 | 0 at tt; 3 values from 0 to 0 | extracted array | met |
+| sndr_undecided | at most 0 | 0 at tt | extracted array | met |
+| ramp_undecided | at most 0 | 0 at tt; 3 values from 0 to 0 | extracted array | met |
+| trim_undecided | at most 0 | 0 at tt temp=-40 vdd=1.62; 12 values from 0 to 0 | extracted array | met |
+| overrange_undecided | at most 0 | 0 at tt sample 1; 6 values from 0 to 0 | extracted array | met |
+| bias_recovery | at most 1 | 1.8037 % at ss_cold; 3 values from 0.5683 to 1.8037, 1 outside | extracted array | unmet |
+| gate_stress | at most 1.98 | 1.9033 V at ff_hot; 3 values from 1.6435 to 1.9033 | extracted array | met |
+| vcmr_input_shift | at most 1.3 | 3.5831 mV at ss_cold; 3 values from 0.4029 to 3.5831, 1 outside | extracted array | unmet |
+| vcmr_load_shift | at most 3.3 | 2.4018 mV at ff_hot; 3 values from 1.155 to 2.4018 | extracted array | met |
+| coarse_gate_stress | at most 1.98 | 1.9777 V at ff_hot; 3 values from 1.6602 to 1.9777 | schematic | met |
 
-Rows that are not met stand in `signoff/pending` with their figures, reasons and attempts. The encoder, the real-number model, the flow script and the drawn fine array are not built yet, so the rows model_match, logic_bench, logic_reset and flow_* are not measured. `doc/crossed_corners.md` gives each block's shortest bench at the six crossed corners, from one sweep of this design on the schematic: at ff, 1.62 V, 85 C the convert bench reads up to 2 LSB wrong, and at 1.98 V, -40 C the latch decision margin falls to about zero; both are listed there with their causes and are not mended yet.
+Rows that are not met stand in `signoff/pending` with their figures, reasons and attempts. The encoder, the real-number model and the flow script are not built yet, so the rows model_match, logic_bench, logic_reset and flow_* are not measured. `doc/crossed_corners.md` gives each block's shortest bench at the six crossed corners, from one sweep of the design before the array was drawn, on the schematic: at ff, 1.62 V, 85 C the convert bench reads up to 2 LSB wrong, and at 1.98 V, -40 C the latch decision margin falls to about zero; both are listed there with their causes and are not mended yet.
 
 ## Layout
 
@@ -105,15 +118,15 @@ One fine array is drawn, and both arrays A and B are simulated from its extracti
 
 The core's schematic has 1,648 MOSFET instances against a budget of 1,500, 10% over. The two fine arrays (462) and the 29 latches (319) are the largest shares, then the clock generator (222), the switch matrix (140), the gain trim decoder (136) and the coarse register with its decode (121). The coarse flash is 110 with its shared switch drivers, and the OFFSET select is a 38-device tree inside the ladder. The sign-off simulates the extracted fine array, in which every finger is an instance of its own: 437 MOSFETs an array instead of 231, so the simulated core has 2,060, 37% over the budget. The common-centroid pair (eight fingers a preamplifier), the tails (four) and the follower (32) are most of the difference. The count was 2,119 before the cost cuts; it stays over the budget because the cuts that remain (one minus-side switch pair per fine array, 40 instances; shared minus-side coarse switches, 18; a nine-device latch, 58) change the arrays and latches that the corner repairs were still moving.
 
-The whole sign-off run above (commit e15592a) logged, from its command benches, 9.3 to 15.9 s of ngspice CPU a clock cycle on one thread, 10.0 s at tt on the ramp, with 176 to 193 timepoints a cycle (146 to 157 accepted), against a budget of about 7 s and 140 timepoints. The timepoints stay near 180 because every cycle still has five clusters of edges (the rising edge with both strobes, the array switch-over about 1 ns later, the register load, the falling edge, and the end of the fine strobe 2 ns after it), and the CPU a cycle follows the instances and the timepoints. These times were taken with eight simulations sharing the eight cores, so they overstate the CPU of an idle machine.
+The whole sign-off run above logged, from its command benches, 16.7 to 21.2 s of ngspice CPU a clock cycle on one thread, 17.6 s at tt on the ramp, with 174 to 188 timepoints a cycle, against a budget of about 7 s and 140 timepoints. The extracted arrays cost most of this: with the schematic arrays the same ramp ran at 10.0 s a cycle, and each extracted array adds about 2,000 coupling capacitors besides its 206 extra instances. The timepoints stay near 180 because every cycle still has five clusters of edges (the rising edge with both strobes, the array switch-over about 1 ns later, the register load, the falling edge, and the end of the fine strobe 2 ns after it). These times were taken with eight simulations sharing the eight cores, so they overstate the CPU of an idle machine.
 
 | Bench | Runs | Cycles | ngspice CPU |
 |---|---|---|---|
-| ramp (trim search, 128 samples) | 3 | 448 | 74 minutes |
-| overrange (trim, seven transitions, levels beside them) | 6 | 547 | 95 minutes |
-| trim (trim, then T1 and T63 at the point) | 12 | 422 | 97 minutes |
+| ramp (trim search, 128 samples) | 3 | 448 | 131 minutes |
+| overrange (trim, seven transitions, levels beside them) | 6 | 547 | 163 minutes |
+| trim (trim, then T1 and T63 at the point) | 12 | 422 | 135 minutes |
 
-A search costs 17.6 cycles for both transitions, a ramp run 149 cycles, an overrange run 91 and a trim run 35, within the plan's 20, 150, 95 and 40. The whole `.ci/run` took 54.5 minutes of wall time on the 8 cores of this machine: 50 minutes for the rows, 4.6 minutes for the planted fault, at most about 440 core-minutes, against the plan's 312. On a machine of this kind with 2 cores the same run needs over three and a half hours, which is over CI's 120-minute limit, so the next cost cuts (one minus-side switch pair per fine array instead of eleven, a nine-device latch, fewer clock edges) come before anything that adds simulation.
+A search costs 17.6 cycles for both transitions, a ramp run 149 cycles, an overrange run 91 and a trim run 35, within the plan's 20, 150, 95 and 40. The whole `.ci/run` took 91.5 minutes of wall time on the 8 cores of this machine, against CI's 120-minute limit and the plan's 30; on a machine with 2 cores it would not finish within the limit. The next cost cuts (fewer and wider fingers where matching allows, in the follower, the vbias branch and the tails, one minus-side switch pair per fine array instead of eleven, a nine-device latch, fewer clock edges) come before anything that adds simulation.
 
 ## Tools
 

@@ -124,7 +124,7 @@ Figures in this section come from fine_offset runs at tt without mismatch unless
 
 **The A B B A pair left its drains unequal.** The A drains were the end strips of the diffusion and the B drain the shared middle strip, so kp carried about 3 fF more junction than kn. Fix: the pair is A A B B B B A A with four 3/0.4 fingers a side, sources at both ends and every drain strip shared by two fingers. This did not move the offset (0.140 LSB residual before and after at tt), so the unequal drains were not its cause.
 
-**A systematic offset of +0.03 to +0.11 LSB remains in the extraction.** With every parasitic capacitor removed from the extracted netlist the offsets return to those of the schematic (-0.03 to +0.05 LSB); removing only those on the gate-side nodes takes the low level from +0.08 to +0.01 and raises the high level from +0.09 to +0.12, and removing those on the outputs, the latch inputs, the plates or the pair's drains and sources moves each level by 0.03 LSB at most. The cause is spread over the gate-side wiring and is not found. With mismatch, fine_offset reads at most 0.215 LSB at tt and 0.245 at ff_hot over the draws run here, and 0.308 LSB in the second of five ss_cold draws, where the preamplifier gain is 5.4.
+**A systematic offset of +0.03 to +0.11 LSB remains in the extraction.** With every parasitic capacitor removed from the extracted netlist the offsets return to those of the schematic (-0.03 to +0.05 LSB); removing only those on the gate-side nodes takes the low level from +0.08 to +0.01 and raises the high level from +0.09 to +0.12, and removing those on the outputs, the latch inputs, the plates or the pair's drains and sources moves each level by 0.03 LSB at most. The cause is spread over the gate-side wiring and is not found. In the whole sign-off run of commit 58d0871, with five draws at each corner, fine_offset reads at most 0.215 LSB at tt and 0.245 at ff_hot, and 0.308 LSB in the second ss_cold draw, where the preamplifier gain is 5.4; the row stands in `signoff/pending` after the four attempts above.
 
 **LVS found three shorts while the bias block was drawn:** the az input line over the via of a substrate tie, a met3 riser of ngate across the vbias and az_b buses, and a boost group's tie beside the vdd riser of the follower well. Each was redrawn before any simulation.
 
