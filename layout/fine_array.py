@@ -135,6 +135,14 @@ def spread(low, high, size, pitch):
     return [start + k * pitch for k in range(count)], start, used
 
 
+def widen(low, high, least=0.33):
+    """A poly pad at least wide enough for its contact, centred on the gate."""
+    if high - low < least:
+        middle = (low + high) / 2
+        return middle - least / 2, middle + least / 2
+    return low, high
+
+
 def mosfet(frame, x, y, w, l, fingers, kind, heads="bottom", extend=0.0):
     """One diffusion strip with vertical gates from x, y (lower left of the diffusion).
 
@@ -175,9 +183,7 @@ def mosfet(frame, x, y, w, l, fingers, kind, heads="bottom", extend=0.0):
         if shared:
             xa, xb = x + SD, x + SD + fingers * l + (fingers - 1) * SD
             pad0, pad1 = xa, xb
-            if pad1 - pad0 < 0.33:
-                middle = (pad0 + pad1) / 2
-                pad0, pad1 = middle - 0.165, middle + 0.165
+            pad0, pad1 = widen(pad0, pad1)
             pad0 -= extend
             frame.box("poly", pad0, bar0, pad1, bar1)
             frame.box("npc", pad0 - 0.1, bar0 - 0.02, pad1 + 0.1, bar1 + 0.02)
@@ -185,10 +191,7 @@ def mosfet(frame, x, y, w, l, fingers, kind, heads="bottom", extend=0.0):
         else:
             for i in chosen:
                 g0 = x + SD + i * pitch
-                pad0, pad1 = g0, g0 + l
-                if pad1 - pad0 < 0.33:
-                    middle = (pad0 + pad1) / 2
-                    pad0, pad1 = middle - 0.165, middle + 0.165
+                pad0, pad1 = widen(g0, g0 + l)
                 frame.box("poly", pad0, bar0, pad1, bar1)
                 frame.contact_row(pad0 + 0.08, pad1 - 0.08, centre)
             first = x + SD + chosen[0] * pitch
@@ -300,23 +303,15 @@ def half(frame, side):
         frame.vwire("met2", 0.55, BUS_LOW["vdd"], 10.27, 0.2)
         frame.hwire("met2", 10.27, 0.55, 0.75, 0.2)
         frame.via2(0.55, BUS_LOW["vdd"])
-        frame.via1(1.8, pbars["b"])
-        frame.vwire("met2", 1.8, pbars["b"], BUS_LOW["lin_b"], 0.2)
-        frame.via2(1.8, BUS_LOW["lin_b"])
+        drop(frame, 1.8, pbars["b"], BUS_LOW["lin_b"])
     nline, nlbars, _ = mosfet(frame, 4.4, y, 2.0, 0.15, 1, "nfet_lvt", "bottom")
     nheld, nhbars, _ = mosfet(frame, 6.6, y, 1.0, 0.15, 1, "nfet_lvt", "bottom")
     tap(frame, 3.8, 6.3, 8.2, 6.64, "ptap")
-    frame.via1(5.8, 6.47)
-    frame.vwire("met2", 5.8, BUS_LOW["vss"], 6.47, 0.2)
-    frame.via2(5.8, BUS_LOW["vss"])
+    drop(frame, 5.8, 6.47, BUS_LOW["vss"])
 
     # line gate to lin, held gate to its boost line
-    frame.via1(nline[0] + 0.22, nlbars["b"])
-    frame.vwire("met2", nline[0] + 0.22, nlbars["b"], BUS_LOW["lin"], 0.2)
-    frame.via2(nline[0] + 0.22, BUS_LOW["lin"])
-    frame.via1(nheld[0] + 0.22, nhbars["b"])
-    frame.vwire("met2", nheld[0] + 0.22, nhbars["b"], BUS_LOW[boost], 0.2)
-    frame.via2(nheld[0] + 0.22, BUS_LOW[boost])
+    drop(frame, nline[0] + 0.22, nlbars["b"], BUS_LOW["lin"])
+    drop(frame, nheld[0] + 0.22, nhbars["b"], BUS_LOW[boost])
 
     # plate node across the three switches, up to the input cap's bottom plate
     plate = [nline[1], nheld[0]] + ([pmos[1]] if side == "p" else [])
@@ -355,15 +350,11 @@ def half(frame, side):
     frame.box("nwell", 1.0, 22.7, 5.2, 27.6)
     tap(frame, 1.3, 26.9, 4.9, 27.24, "ntap")
     for x in (bias[0] + 0.32, cross[0] + 0.32):
-        frame.via1(x, bbars["b"])
-        frame.vwire("met2", x, bbars["b"], BUS_MID["az_b"], 0.2)
-        frame.via2(x, BUS_MID["az_b"])
+        drop(frame, x, bbars["b"], BUS_MID["az_b"])
 
     # vbias to the bias switch and the well
     frame.via1(bias[0], 24.3)
-    frame.via1(1.6, 27.07)
-    frame.vwire("met2", 1.6, BUS_MID["vbias"], 27.07, 0.2)
-    frame.via2(1.6, BUS_MID["vbias"])
+    drop(frame, 1.6, 27.07, BUS_MID["vbias"])
 
     # gate-side plate: both switches, the straight resistor and the cap's top plate
     frame.via1(bias[1], 24.0)
@@ -381,9 +372,7 @@ def half(frame, side):
     bottom_head = segments[0][0][1]
     frame.box("met1", 1.2, bottom_head - 0.3, 2.2, bottom_head + 0.3)
     frame.box("met1", 2.2, top_head - 0.3, 3.2, top_head + 0.3)
-    frame.via1(1.2, top_head)
-    frame.vwire("met2", 1.2, top_head, BUS_HIGH["vdd"], 0.2)
-    frame.via2(1.2, BUS_HIGH["vdd"])
+    drop(frame, 1.2, top_head, BUS_HIGH["vdd"])
     frame.via1(3.2, bottom_head)
     frame.hwire("met2", bottom_head, 3.2, 4.3, 0.2)
     frame.vwire("met2", 4.3, bottom_head, 55.15, 0.2)
@@ -396,16 +385,10 @@ def half(frame, side):
     reset, rbars, _ = mosfet(frame, 9.1, y, 2.0, 0.35, 1, "pfet_lvt", "top")
     frame.via1(source[0], 43.8)
     frame.hwire("met2", 43.8, 4.3, source[0], 0.2)
-    frame.via1(source[1], 49.2)
-    frame.vwire("met2", source[1], 49.2, BUS_HIGH["vdd"], 0.2)
-    frame.via2(source[1], BUS_HIGH["vdd"])
+    drop(frame, source[1], 49.2, BUS_HIGH["vdd"])
     gate = (source[0] + source[1]) / 2
-    frame.via1(gate, sbars["b"])
-    frame.vwire("met2", gate, sbars["b"], BUS_HIGH["pgate"], 0.2)
-    frame.via2(gate, BUS_HIGH["pgate"])
-    frame.via1(reset[0] + 0.32, rbars["t"])
-    frame.vwire("met2", reset[0] + 0.32, rbars["t"], BUS_HIGH["crst_hold_b"], 0.2)
-    frame.via2(reset[0] + 0.32, BUS_HIGH["crst_hold_b"])
+    drop(frame, gate, sbars["b"], BUS_HIGH["pgate"])
+    drop(frame, reset[0] + 0.32, rbars["t"], BUS_HIGH["crst_hold_b"])
     frame.via1(reset[1], 43.8)
     frame.hwire("met2", 43.8, reset[1], 10.5, 0.2)
     frame.vwire("met2", 10.5, 43.8, BUS_HIGH["vlatch"], 0.2)
@@ -429,9 +412,7 @@ def centre(frame):
 
     # tail, four fingers on ngate, sources on vss
     tail, tbars, _ = mosfet(frame, 9.275, 24.1, 4.0, 1.0, 4, "nfet", "bottom")
-    frame.via1(12.0, tbars["b"])
-    frame.vwire("met2", 12.0, tbars["b"], BUS_MID["ngate"], 0.2)
-    frame.via2(12.0, BUS_MID["ngate"])
+    drop(frame, 12.0, tbars["b"], BUS_MID["ngate"])
     for x in (tail[0], tail[2], tail[4]):
         frame.via1(x, 24.5)
     frame.hwire("met2", 24.5, tail[0], tail[4], 0.2)
@@ -487,12 +468,8 @@ def centre(frame):
     frame.box("met1", 9.545, cbars["t"] - 0.145, 14.455, cbars["t"] + 0.145)
     tap(frame, 9.6, 42.05, 14.4, 42.39, "ptap")
     for x in (11.0, TILE - 11.0):
-        frame.via1(x, 42.22)
-        frame.vwire("met2", x, 42.22, BUS_HIGH["vss"], 0.2)
-        frame.via2(x, BUS_HIGH["vss"])
-    frame.via1(12.0, cbars["t"])
-    frame.vwire("met2", 12.0, cbars["t"], BUS_HIGH["vdd"], 0.2)
-    frame.via2(12.0, BUS_HIGH["vdd"])
+        drop(frame, x, 42.22, BUS_HIGH["vss"])
+    drop(frame, 12.0, cbars["t"], BUS_HIGH["vdd"])
 
     # pair drains straight up, kp and kn halves joined on met3 runs of equal length
     for x in (pair[1], pair[3], pair[5], pair[7]):
@@ -533,6 +510,13 @@ def preamplifier(layout, cell, x0, index):
     middle = Frame(layout, cell, dx=x0)
     centre(middle)
     middle.label("met2", 3.4, 0.1, f"r{index}")
+
+
+def drop(frame, x, y, bus):
+    """Via1 at a terminal, met2 straight to a met3 bus and via2 onto it."""
+    frame.via1(x, y)
+    frame.vwire("met2", x, y, bus, 0.2)
+    frame.via2(x, bus)
 
 
 def strap(frame, strips, y, metal="met2"):
@@ -581,9 +565,7 @@ def bias(frame):
     frame.via3(vbias, BUS_MID["vbias"])
     frame.via1(source[16], 14.67)
     frame.vwire("met2", source[16], 13.0, 14.67, 0.2)
-    frame.via1(-74.8, 14.67)
-    frame.vwire("met2", -74.8, BUS_LOW["vdd"], 14.67, 0.2)
-    frame.via2(-74.8, BUS_LOW["vdd"])
+    drop(frame, -74.8, 14.67, BUS_LOW["vdd"])
     gate_b = (source[14] + source[15]) / 2
     stack(frame, gate_b, sbars["t"])
     frame.vwire("met4", gate_b, sbars["t"], BUS_HIGH["pgate"], 0.4)
@@ -601,9 +583,7 @@ def bias(frame):
     strap(frame, mirror[0::2], 12.0)
     frame.via1(mirror[8], 14.67)
     frame.vwire("met2", mirror[8], 12.0, 14.67, 0.2)
-    frame.via1(-49.3, 14.67)
-    frame.vwire("met2", -49.3, BUS_LOW["vdd"], 14.67, 0.2)
-    frame.via2(-49.3, BUS_LOW["vdd"])
+    drop(frame, -49.3, 14.67, BUS_LOW["vdd"])
     for x in (mirror[1], mirror[3]):
         frame.via1(x, 13.0)
         frame.via1(x, mbars["t"])
@@ -629,9 +609,7 @@ def references(frame, latch_source):
     """vbias branch, pgate and ngate mirrors, and the vlatch follower in its own p-well."""
     # vbias branch: eight diode units over a two-segment foot resistor
     tap(frame, -74.8, 23.1, -51.2, 23.44, "ptap")
-    frame.via1(-74.6, 23.27)
-    frame.vwire("met2", -74.6, BUS_MID["vss"], 23.27, 0.2)
-    frame.via2(-74.6, BUS_MID["vss"])
+    drop(frame, -74.6, 23.27, BUS_MID["vss"])
     vgs, vbars, _ = mosfet(frame, -74.5, 25.0, 6.0, 0.4, 16, "nfet_lvt", "bottom")
     strap(frame, vgs[0::2], 25.5)
     frame.hwire("met2", 25.5, vgs[16], -60.0, 0.2)
@@ -697,9 +675,7 @@ def references(frame, latch_source):
                 (-49.4, 30.1, -47.97, 45.9), (-31.53, 30.1, -30.1, 45.9)):
         frame.box("nwell", *box)
     tap(frame, -49.0, 30.5, -30.5, 30.84, "ntap")
-    frame.via1(-49.2, 30.67)
-    frame.vwire("met2", -49.2, 30.67, BUS_HIGH["vdd"], 0.2)
-    frame.via2(-49.2, BUS_HIGH["vdd"])
+    drop(frame, -49.2, 30.67, BUS_HIGH["vdd"])
     lower, lbars, _ = mosfet(frame, -46.5, 33.0, 4.0, 0.5, 16, "nfet_lvt", "top")
     upper, ubars, _ = mosfet(frame, -46.5, 38.6, 4.0, 0.5, 16, "nfet_lvt", "bottom")
     tap(frame, -47.5, 31.9, -32.0, 32.24, "ptap")
@@ -727,9 +703,7 @@ def references(frame, latch_source):
 
     # reference stack and vlatch load diode
     tap(frame, -48.5, 49.6, -38.0, 49.94, "ptap")
-    frame.via1(-38.2, 49.77)
-    frame.vwire("met2", -38.2, BUS_HIGH["vss"], 49.77, 0.2)
-    frame.via2(-38.2, BUS_HIGH["vss"])
+    drop(frame, -38.2, 49.77, BUS_HIGH["vss"])
     load, dbars, _ = mosfet(frame, -48.0, 46.6, 1.0, 1.0, 2, "nfet_lvt", "bottom")
     middle, mbars, _ = mosfet(frame, -43.0, 46.6, 2.0, 0.4, 1, "nfet_lvt", "bottom")
     ref, rbars, _ = mosfet(frame, -40.0, 46.6, 2.0, 0.5, 1, "nfet_lvt", "bottom")
@@ -763,9 +737,7 @@ LANES = {"vhp": -29.5, "boost_p": -28.6, "vhn": -25.5, "boost_n": -24.5}
 def boost(frame, gx, held, line, jogs):
     """Bootstrap of one held-node gate line: switches in a row, their cap above."""
     tap(frame, gx + 0.4, 56.0, gx + 8.2, 56.34, "ptap")
-    frame.via1(gx + 4.3, 56.17)
-    frame.vwire("met2", gx + 4.3, BUS_HIGH["vss"], 56.17, 0.2)
-    frame.via2(gx + 4.3, BUS_HIGH["vss"])
+    drop(frame, gx + 4.3, 56.17, BUS_HIGH["vss"])
     y = 57.0
     devices = {}
     for name, dx, w, kind in (("discharge", 1.0, 1.0, "nfet"), ("follow", 3.0, 2.0, "nfet"),
@@ -780,9 +752,7 @@ def boost(frame, gx, held, line, jogs):
     ends = {name: [] for name in tracks}
 
     def rise(x, y0, net):
-        frame.via1(x, y0)
-        frame.vwire("met2", x, y0, tracks[net], 0.2)
-        frame.via2(x, tracks[net])
+        drop(frame, x, y0, tracks[net])
         ends[net].append(x)
 
     # gates
@@ -791,9 +761,7 @@ def boost(frame, gx, held, line, jogs):
         strips, bar, gate = devices[name]
         rise(gate, bar, net)
     strips, bar, gate = devices["guard"]
-    frame.via1(gate, bar)
-    frame.vwire("met2", gate, BUS_HIGH["vdd"], bar, 0.2)
-    frame.via2(gate, BUS_HIGH["vdd"])
+    drop(frame, gate, bar, BUS_HIGH["vdd"])
 
     # drains and sources, the upper via of each device at its top so the two never meet
     low = y + 0.16
@@ -803,9 +771,7 @@ def boost(frame, gx, held, line, jogs):
     rise(devices["charge"][0][1], y + 0.84, "top")
     rise(devices["connect"][0][0], low, "top")
     rise(devices["connect"][0][1], y + 1.84, "boost")
-    frame.via1(gx + 13.4, 60.17)
-    frame.vwire("met2", gx + 13.4, 60.17, tracks["top"], 0.2)
-    frame.via2(gx + 13.4, tracks["top"])
+    drop(frame, gx + 13.4, 60.17, tracks["top"])
     ends["top"].append(gx + 13.4)
     for name in ("discharge", "off"):
         x = devices[name][0][0]
@@ -813,9 +779,7 @@ def boost(frame, gx, held, line, jogs):
         frame.vwire("met2", x, 56.17, low, 0.2)
         frame.via1(x, 56.17)
     x = devices["charge"][0][0]
-    frame.via1(x, low)
-    frame.vwire("met2", x, BUS_HIGH["vdd"], low, 0.2)
-    frame.via2(x, BUS_HIGH["vdd"])
+    drop(frame, x, low, BUS_HIGH["vdd"])
     upper, lower = devices["off"][0][1], devices["guard"][0][0]
     frame.via1(upper, y + 1.84)
     frame.via2(upper, y + 1.84)
@@ -866,14 +830,10 @@ LOGIC = [
 def phases(frame):
     """Inverters for az, trkh, lin and the held reset, each an NMOS below its PMOS on one gate line."""
     tap(frame, -27.0, 7.9, -14.4, 8.24, "ptap")
-    frame.via1(-26.7, 8.07)
-    frame.vwire("met2", -26.7, BUS_LOW["vss"], 8.07, 0.2)
-    frame.via2(-26.7, BUS_LOW["vss"])
+    drop(frame, -26.7, 8.07, BUS_LOW["vss"])
     frame.box("nwell", -26.2, 18.3, -13.75, 26.7)
     tap(frame, -26.0, 26.0, -13.95, 26.34, "ntap")
-    frame.via1(-14.2, 26.17)
-    frame.vwire("met2", -14.2, BUS_LOW["vdd"], 26.17, 0.2)
-    frame.via2(-14.2, BUS_LOW["vdd"])
+    drop(frame, -14.2, 26.17, BUS_LOW["vdd"])
     points = {}
     for name, x, wn, wp, source in LOGIC:
         nmos, nbars, _ = mosfet(frame, x, 9.2, wn, 0.15, 1, "nfet", "top", extend=0.7)
