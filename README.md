@@ -109,16 +109,16 @@ One fine array is drawn, and both arrays A and B are simulated from its extracti
 | input pair | four 3/0.4 fingers a side in the order A A B B B B A A, sources at both ends, every drain strip shared by two fingers |
 | cascodes | four islands A B B A above the pair's drains |
 | input and coupling capacitors | two rows of 22 MIM capacitors (7.07 and 10 um) with a dummy tied to VSS at each end |
-| gate-side wiring | gp carries a met3 run that mirrors gn's, so both gate nodes carry the same wiring capacitance |
+| gate-side wiring | gp carries a met3 run that mirrors gn's, so both gate nodes carry the same wiring capacitance (within 0.06 fF in Magic's extraction of this layout) |
 | current mirrors | every pgate PMOS is a 4/1 unit except the 6/1 load sources, the widths that set the load ratio |
 
-`signoff run signoff/fine_array.toml` runs KLayout's and Magic's DRC with the kit's rules, extracts the layout with Magic (capacitance only, no wire resistance), matches it to `cells/fine_array.spice` with netgen, and simulates the extraction on `benches/fine_block.sp`, where sources stand for the lines, VCMR, the held input and nbias through the impedances of the blocks that drive them. The array is 29,241 um2. A planted layout fault (the input capacitor's top plate dropped onto the az_b bus) must fail LVS. Magic extracts no well junctions, so the junction between the vlatch follower's p-well and its deep n-well is not in the extracted netlist.
+`signoff run signoff/fine_array.toml` runs KLayout's and Magic's DRC with the kit's rules, extracts the layout with Magic (capacitance only, no wire resistance), matches it to `cells/fine_array.spice` with netgen, and simulates the extraction on `benches/fine_block.sp`, where sources stand for the lines, VCMR, the held input and nbias through the impedances of the blocks that drive them. The array is 29,241 um2 (signoff's figure in the run of commit 58d0871). A planted layout fault (the input capacitor's top plate dropped onto the az_b bus) must fail LVS. Magic extracts no well junctions, so the junction between the vlatch follower's p-well and its deep n-well is not in the extracted netlist.
 
 ## Simulation cost
 
 The core's schematic has 1,648 MOSFET instances against a budget of 1,500, 10% over. The two fine arrays (462) and the 29 latches (319) are the largest shares, then the clock generator (222), the switch matrix (140), the gain trim decoder (136) and the coarse register with its decode (121). The coarse flash is 110 with its shared switch drivers, and the OFFSET select is a 38-device tree inside the ladder. The sign-off simulates the extracted fine array, in which every finger is an instance of its own: 437 MOSFETs an array instead of 231, so the simulated core has 2,060, 37% over the budget. The common-centroid pair (eight fingers a preamplifier), the tails (four) and the follower (32) are most of the difference. The count was 2,119 before the cost cuts; it stays over the budget because the cuts that remain (one minus-side switch pair per fine array, 40 instances; shared minus-side coarse switches, 18; a nine-device latch, 58) change the arrays and latches that the corner repairs were still moving.
 
-The whole sign-off run above logged, from its command benches, 16.7 to 21.2 s of ngspice CPU a clock cycle on one thread, 17.6 s at tt on the ramp, with 174 to 188 timepoints a cycle, against a budget of about 7 s and 140 timepoints. The extracted arrays cost most of this: with the schematic arrays the same ramp ran at 10.0 s a cycle, and each extracted array adds about 2,000 coupling capacitors besides its 206 extra instances. The timepoints stay near 180 because every cycle still has five clusters of edges (the rising edge with both strobes, the array switch-over about 1 ns later, the register load, the falling edge, and the end of the fine strobe 2 ns after it). These times were taken with eight simulations sharing the eight cores, so they overstate the CPU of an idle machine.
+The whole sign-off run above logged, from its command benches, 16.7 to 21.2 s of ngspice CPU a clock cycle on one thread, 17.6 s at tt on the ramp, with 174 to 188 timepoints a cycle, against a budget of about 7 s and 140 timepoints. The extracted arrays cost most of this: with the schematic arrays the same ramp ran at 10.0 s a cycle (whole sign-off run of commit e15592a), and each extracted array adds about 2,000 coupling capacitors besides its 206 extra instances. The timepoints stay near 180 because every cycle still has five clusters of edges (the rising edge with both strobes, the array switch-over about 1 ns later, the register load, the falling edge, and the end of the fine strobe 2 ns after it). These times were taken with eight simulations sharing the eight cores, so they overstate the CPU of an idle machine.
 
 | Bench | Runs | Cycles | ngspice CPU |
 |---|---|---|---|
@@ -126,7 +126,7 @@ The whole sign-off run above logged, from its command benches, 16.7 to 21.2 s of
 | overrange (trim, seven transitions, levels beside them) | 6 | 547 | 163 minutes |
 | trim (trim, then T1 and T63 at the point) | 12 | 422 | 135 minutes |
 
-A search costs 17.6 cycles for both transitions, a ramp run 149 cycles, an overrange run 91 and a trim run 35, within the plan's 20, 150, 95 and 40. The whole `.ci/run` took 91.5 minutes of wall time on the 8 cores of this machine, against CI's 120-minute limit and the plan's 30; on a machine with 2 cores it would not finish within the limit. The next cost cuts (fewer and wider fingers where matching allows, in the follower, the vbias branch and the tails, one minus-side switch pair per fine array instead of eleven, a nine-device latch, fewer clock edges) come before anything that adds simulation.
+A search costs 17.6 cycles for both transitions, a ramp run 149 cycles, an overrange run 91 and a trim run 35, within the plan's 20, 150, 95 and 40. The whole `.ci/run` took 91.5 minutes of wall time on the 8 cores of this machine, at most 732 core-minutes, of which the three command benches above logged 429 minutes of ngspice CPU, against CI's 120-minute limit and the plan's 30; on a machine with 2 cores it would not finish within the limit. The next cost cuts (fewer and wider fingers where matching allows, in the follower, the vbias branch and the tails, one minus-side switch pair per fine array instead of eleven, a nine-device latch, fewer clock edges) come before anything that adds simulation.
 
 ## Tools
 
