@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit tools machine layout layout-picture signoff convert clock ramp crossed crossed-doc clean
+.PHONY: all test unit tools machine layout layout-picture extraction signoff convert clock ramp crossed crossed-doc clean
 
 all: test
 
@@ -28,12 +28,18 @@ layout:
 layout-picture:
 	$(PYTHON) layout/fine_array.py --out build/gds/fine_array.gds --png doc/fine_array_layout.png
 
+# Extract the drawn array with Magic and merge its parallel fingers, the netlist that the benches simulate
+extraction: machine layout
+	rm -f build/merged/fine_array.spice
+	signoff extract signoff/fine_array.toml fine_array
+	$(PYTHON) -m twostep.extraction build/extracted/fine_array.spice build/merged/fine_array.spice
+
 # Unit tests of the measurement package
 unit: tools
 	$(PYTHON) -m pytest -q tests
 
 # Sign-off of every configuration; prints the pending list at the end
-signoff: machine layout
+signoff: machine extraction
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -45,13 +51,13 @@ signoff: machine layout
 test: unit signoff
 
 # The whole converter at typical: 16 conversions and their code errors
-convert: machine
+convert: machine extraction
 	signoff sim signoff/twostep.toml convert --corner tt
 
-clock:
+clock: machine extraction
 	signoff sim signoff/twostep.toml clock --corner tt
 
-ramp:
+ramp: machine extraction
 	signoff sim signoff/twostep.toml ramp --corner tt
 
 # Each block's shortest bench at the crossed corners, outside CI, into doc/crossed_corners.md
@@ -60,7 +66,7 @@ CROSSED_CORNERS := ss_low_hot,ss_high_cold,ff_low_hot,ff_high_cold,ss_passives_l
 JOBS ?= 8
 CROSSED_RERUNS ?=
 
-crossed: machine
+crossed: machine extraction
 	-signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 --out build/crossed -j $(JOBS)
 	$(MAKE) crossed-doc
 

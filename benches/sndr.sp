@@ -62,7 +62,7 @@ cload_p p 0 5f
 set num_threads=1
 save clk p c1 c2 c3 c4 c5 c6 c7 fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fa8 fa9 fa10
 + fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 inp_source inn_source
-tran 0.1n 1765n 0 0.5n
+tran 0.1n 1765n 0 2.5n
 wrdata sndr.txt v(clk) v(p) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)
 + v(fa0) v(fa1) v(fa2) v(fa3) v(fa4) v(fa5) v(fa6) v(fa7) v(fa8) v(fa9) v(fa10)
 + v(fb0) v(fb1) v(fb2) v(fb3) v(fb4) v(fb5) v(fb6) v(fb7) v(fb8) v(fb9) v(fb10)
