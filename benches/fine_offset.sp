@@ -219,7 +219,27 @@ cload_qb10 qb10 vss 5f
 set num_threads=1
 save stb trkh vhp vhn vcmr r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 op0 op1 op2 op3 op4 op5 op6 op7 op8
 + op9 op10 on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10
+
+* show the load sources 0.55 ns before each strobe of the two end levels, for the
+* headroom of each against its saturation voltage
+let stops = 22
+let count = 0
+let next = 649.6n
+stop when time > $&next
 tran 0.1n 1701n 0 0.5n
+while count < stops
+  let now = time[length(time) - 1]
+  echo "loads at $&now"
+  show m : vds vdsat
+  delete all
+  let count = count + 1
+  let next = 649.6n + 50n * count
+  if count < stops
+    stop when time > $&next
+  end
+  resume
+end
+echo "loads shown $&count"
 wrdata fine_offset.txt v(stb) v(trkh) v(vhp) v(vhn) v(vcmr) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5)
 + v(r6) v(r7) v(r8) v(r9) v(r10) v(op0) v(op1) v(op2) v(op3) v(op4) v(op5) v(op6) v(op7) v(op8)
 + v(op9) v(op10) v(on0) v(on1) v(on2) v(on3) v(on4) v(on5) v(on6) v(on7) v(on8) v(on9) v(on10)

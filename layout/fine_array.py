@@ -272,12 +272,15 @@ AXIS = TILE / 2
 # Three 16.685 um segments, with their two extra pairs of heads, equal one 52 um load
 # resistor (52.7 kohm at tt), and fit beside the preamplifier.
 LOAD_SEGMENT = 16.685
+LOAD_SOURCE_WIDTH = 5.0
 
 # horizontal buses on met3, by tile y
 # Supply buses separate the held nodes, vcmr and the switching lines: with vcmr beside vhp
-# (32 fF over the row) every step of the held input moved the line reference.
-BUS_LOW = {"vhp": 0.6, "vhn": 1.4, "vss": 2.2, "vcmr": 3.0, "vdd": 3.8, "boost_p": 4.6, "boost_n": 5.4,
-           "lin": 6.2, "lin_b": 7.0}
+# (32 fF over the row) every step of the held input moved the line reference. A vss shield
+# keeps lin off boost_n: beside it (33 fF over the row) each lin edge pulled the idle gate
+# line 0.13 V below ground at ff_hot, 2.11 V across the devices on it.
+BUS_LOW = {"vhp": 0.6, "vhn": 1.4, "vss": 2.2, "vcmr": 3.0, "vdd": 3.8, "boost_p": 4.55, "boost_n": 5.3,
+           "shield": 6.05, "lin": 6.8, "lin_b": 7.55}
 BUS_MID = {"az_b": 19.7, "vss": 20.5, "vbias": 21.3, "ngate": 22.1}
 BUS_HIGH = {"crst_hold_b": 50.6, "vss": 51.4, "pgate": 52.2, "vdd": 53.0, "vlatch": 53.8}
 BUS_WIDTH = 0.4
@@ -311,6 +314,7 @@ def half(frame, side):
 
     # line gate to lin, held gate to its boost line
     drop(frame, nline[0] + 0.22, nlbars["b"], BUS_LOW["lin"])
+    frame.box("met2", nline[0] + 0.035, BUS_LOW["lin"], nline[0] + 0.405, nlbars["b"])
     drop(frame, nheld[0] + 0.22, nhbars["b"], BUS_LOW[boost])
 
     # plate node across the three switches, up to the input cap's bottom plate
@@ -377,15 +381,13 @@ def half(frame, side):
     frame.hwire("met2", bottom_head, 3.2, 4.3, 0.2)
     frame.vwire("met2", 4.3, bottom_head, 55.15, 0.2)
 
-    # load source 6/1 against the 4/1 units of the pgate diode, and the coupling reset
-    # Narrower units (2/1) cut the preamplifier gain from 9.8 to 8.7 at tt through their
-    # lower output resistance, so the load keeps the width that the ratio was set with.
+    # load source, 5/1 against the 4/1 units of the pgate diode, and the coupling reset
     y = 43.5
-    source, sbars, _ = mosfet(frame, 5.0, y, 6.0, 1.0, 1, "pfet", "bottom")
+    source, sbars, _ = mosfet(frame, 5.0, y, LOAD_SOURCE_WIDTH, 1.0, 1, "pfet", "bottom")
     reset, rbars, _ = mosfet(frame, 9.1, y, 2.0, 0.35, 1, "pfet_lvt", "top")
     frame.via1(source[0], 43.8)
     frame.hwire("met2", 43.8, 4.3, source[0], 0.2)
-    drop(frame, source[1], 49.2, BUS_HIGH["vdd"])
+    drop(frame, source[1], y + LOAD_SOURCE_WIDTH - 0.3, BUS_HIGH["vdd"])
     gate = (source[0] + source[1]) / 2
     drop(frame, gate, sbars["b"], BUS_HIGH["pgate"])
     drop(frame, reset[0] + 0.32, rbars["t"], BUS_HIGH["crst_hold_b"])
@@ -460,10 +462,10 @@ def centre(frame):
 
     # cascodes as four islands above their pair drains, A B B A, gates on vdd
     y = 35.0
-    ka1, cbars, _ = mosfet(frame, 9.345, y, 4.0, 0.15, 1, "nfet_lvt", "top")
-    kb1, _, _ = mosfet(frame, 10.725, y, 4.0, 0.15, 1, "nfet_lvt", "top")
-    kb2, _, _ = mosfet(frame, 12.545, y, 4.0, 0.15, 1, "nfet_lvt", "top")
-    ka2, _, _ = mosfet(frame, 13.925, y, 4.0, 0.15, 1, "nfet_lvt", "top")
+    ka1, cbars, _ = mosfet(frame, 9.345, y, 4.0, 0.15, 1, "nfet", "top")
+    kb1, _, _ = mosfet(frame, 10.725, y, 4.0, 0.15, 1, "nfet", "top")
+    kb2, _, _ = mosfet(frame, 12.545, y, 4.0, 0.15, 1, "nfet", "top")
+    ka2, _, _ = mosfet(frame, 13.925, y, 4.0, 0.15, 1, "nfet", "top")
     frame.box("nsdm", 9.22, y - 0.125, 14.78, y + 4.125)
     frame.box("met1", 9.545, cbars["t"] - 0.145, 14.455, cbars["t"] + 0.145)
     tap(frame, 9.6, 42.05, 14.4, 42.39, "ptap")
@@ -597,11 +599,22 @@ def bias(frame):
     stack(frame, PGATE_LANE, mbars["t"])
     frame.vwire("met4", PGATE_LANE, mbars["t"], BUS_HIGH["pgate"], 0.4)
     frame.via3(PGATE_LANE, BUS_HIGH["pgate"])
-    phases(frame)
-    boost(frame, -50.0, "vhp", "boost_p", (54.9, 55.7))
-    boost(frame, -31.0, "vhn", "boost_n", (54.9, 55.7))
-    frame.hwire("met3", 60.8, -50.0 + 0.7, TRKH_LANE, 0.4)
+    points = phases(frame)
+    shared = {"trkh": [points["trkh"][0]], "late": []}
+    for gx, held, line, jogs in ((-64.0, "vhp", "boost_p", (54.1, 54.9)), (-40.5, "vhn", "boost_n", (55.7, 56.5))):
+        for net, xs in boost(frame, gx, held, line, jogs).items():
+            shared[net] += xs
+
+    # trkh_b through the two delay segments, joined at their tops, onto the discharge gates
+    (late, joint), (early, _) = (resistor(frame, x, 57.0, DELAY_SEGMENT) for x in (DELAY_X, DELAY_X - 1.0))
+    frame.box("met1", DELAY_X - 1.0, joint[1] - 0.3, DELAY_X, joint[1] + 0.3)
+    drop(frame, late[0], late[1], BOOST_SHARED["late"])
+    shared["late"].append(late[0])
+    drop(frame, early[0], early[1], 60.8)
+    frame.hwire("met3", 60.8, early[0], TRKH_LANE, 0.4)
     frame.via3(TRKH_LANE, 60.8)
+    for net, xs in shared.items():
+        frame.hwire("met3", BOOST_SHARED[net], min(xs), max(xs), 0.4)
     references(frame, LATCH_LANE)
 
 
@@ -732,61 +745,92 @@ def references(frame, latch_source):
 
 TRKH_LANE = -19.3
 LANES = {"vhp": -29.5, "boost_p": -28.6, "vhn": -25.5, "boost_n": -24.5}
+BOOST_SHARED = {"trkh": 54.7, "late": 55.5}
+DELAY_X = -68.0
+DELAY_SEGMENT = 12.0
 
 
 def boost(frame, gx, held, line, jogs):
-    """Bootstrap of one held-node gate line: switches in a row, their cap above."""
+    """Bootstrap of one held-node gate line: switches in a row, their cap above.
+
+    Returns the x of every drop onto the shared trkh and late tracks below the row.
+    """
     tap(frame, gx + 0.4, 56.0, gx + 8.2, 56.34, "ptap")
     drop(frame, gx + 4.3, 56.17, BUS_HIGH["vss"])
+    tap(frame, gx + 18.0, 56.0, gx + 21.5, 56.34, "ptap")
+    drop(frame, gx + 21.2, 56.17, BUS_HIGH["vss"])
     y = 57.0
     devices = {}
-    for name, dx, w, kind in (("discharge", 1.0, 1.0, "nfet"), ("follow", 3.0, 2.0, "nfet"),
-                              ("off", 5.0, 2.0, "nfet"), ("guard", 7.0, 2.0, "nfet"),
-                              ("charge", 10.0, 1.0, "pfet"), ("connect", 12.0, 2.0, "pfet")):
-        strips, bars, _ = mosfet(frame, gx + dx, y, w, 0.15, 1, kind, "top", extend=0.7)
+    for name, dx, w, fingers, kind in (("discharge", 1.0, 2.0, 2, "nfet"), ("follow", 3.0, 2.0, 1, "nfet"),
+                                       ("off", 5.0, 2.0, 1, "nfet"), ("guard", 7.0, 2.0, 1, "nfet"),
+                                       ("charge", 10.0, 1.0, 1, "pfet"), ("connect", 12.0, 2.0, 1, "pfet"),
+                                       ("turn_up", 15.8, 1.0, 1, "pfet"), ("turn_clock", 18.5, 1.0, 1, "nfet"),
+                                       ("turn_hold", 20.0, 1.0, 1, "nfet")):
+        strips, bars, _ = mosfet(frame, gx + dx, y, w, 0.15, fingers, kind, "top", extend=0.7)
         devices[name] = (strips, bars["t"], gx + dx - 0.3)
     frame.box("nwell", gx + 9.2, 56.4, gx + 13.9, 60.7)
     tap(frame, gx + 9.6, 60.0, gx + 13.6, 60.34, "ntap")
 
-    tracks = {"trkh_b": 60.8, "boost": 61.6, "top": 62.4, "bot": 63.2}
+    # the turn PMOS sits in an n-well of its own on vdd
+    frame.box("nwell", gx + 15.2, 56.4, gx + 17.4, 60.7)
+    tap(frame, gx + 15.5, 60.0, gx + 17.1, 60.34, "ntap")
+    drop(frame, gx + 16.9, 60.17, BUS_HIGH["vdd"])
+
+    tracks = {"trkh_b": 60.8, "boost": 61.6, "top": 62.4, "bot": 63.2, "turn": 64.0}
     ends = {name: [] for name in tracks}
+    shared = {"trkh": [], "late": []}
 
     def rise(x, y0, net):
-        drop(frame, x, y0, tracks[net])
+        if net == "turn":
+            frame.via1(x, y0)
+            frame.vwire("met2", x, y0, tracks[net], 0.2)
+        else:
+            drop(frame, x, y0, tracks[net])
         ends[net].append(x)
 
+    def lower(x, y0, net):
+        drop(frame, x, y0, BOOST_SHARED[net])
+        shared[net].append(x)
+
     # gates
-    for name, net in (("discharge", "trkh_b"), ("off", "trkh_b"), ("connect", "trkh_b"),
-                      ("follow", "boost"), ("charge", "boost")):
+    for name, net in (("off", "trkh_b"), ("connect", "turn"), ("follow", "boost"), ("charge", "boost"),
+                      ("turn_hold", "boost")):
         strips, bar, gate = devices[name]
         rise(gate, bar, net)
+    for name, net in (("discharge", "late"), ("turn_up", "trkh"), ("turn_clock", "trkh")):
+        strips, bar, gate = devices[name]
+        lower(gate, bar, net)
     strips, bar, gate = devices["guard"]
     drop(frame, gate, bar, BUS_HIGH["vdd"])
 
     # drains and sources, the upper via of each device at its top so the two never meet
     low = y + 0.16
-    rise(devices["discharge"][0][1], y + 0.84, "bot")
+    rise(devices["discharge"][0][1], y + 1.84, "bot")
     rise(devices["follow"][0][1], y + 1.84, "bot")
     rise(devices["guard"][0][1], y + 1.84, "boost")
     rise(devices["charge"][0][1], y + 0.84, "top")
     rise(devices["connect"][0][0], low, "top")
     rise(devices["connect"][0][1], y + 1.84, "boost")
+    rise(devices["turn_up"][0][1], y + 0.84, "turn")
+    rise(devices["turn_clock"][0][0], low, "bot")
+    rise(devices["turn_clock"][0][1], y + 0.84, "turn")
+    rise(devices["turn_hold"][0][0], low, "bot")
+    rise(devices["turn_hold"][0][1], y + 0.84, "turn")
     drop(frame, gx + 13.4, 60.17, tracks["top"])
     ends["top"].append(gx + 13.4)
-    for name in ("discharge", "off"):
-        x = devices[name][0][0]
+    for x in (devices["discharge"][0][0], devices["discharge"][0][2], devices["off"][0][0]):
         frame.via1(x, low)
         frame.vwire("met2", x, 56.17, low, 0.2)
         frame.via1(x, 56.17)
-    x = devices["charge"][0][0]
-    drop(frame, x, low, BUS_HIGH["vdd"])
-    upper, lower = devices["off"][0][1], devices["guard"][0][0]
+    drop(frame, devices["charge"][0][0], low, BUS_HIGH["vdd"])
+    drop(frame, devices["turn_up"][0][0], low, BUS_HIGH["vdd"])
+    upper, lower_strip = devices["off"][0][1], devices["guard"][0][0]
     frame.via1(upper, y + 1.84)
     frame.via2(upper, y + 1.84)
-    frame.via1(lower, low)
-    frame.via2(lower, low)
+    frame.via1(lower_strip, low)
+    frame.via2(lower_strip, low)
     frame.vwire("met3", upper, low, y + 1.84, 0.4)
-    frame.hwire("met3", low, upper, lower, 0.4)
+    frame.hwire("met3", low, upper, lower_strip, 0.4)
 
     # the held node and the gate line down to their buses through met4 lanes
     x = devices["follow"][0][0]
@@ -813,8 +857,13 @@ def boost(frame, gx, held, line, jogs):
     frame.vwire("met4", gx - 0.2, tracks["bot"], 66.5, 0.4)
     frame.via3(gx - 0.2, tracks["bot"])
     ends["bot"].append(gx - 0.2)
+    # the turn node stays on met2, clear of the cap's keep-out for unrelated met3
     for net, y in tracks.items():
-        frame.hwire("met3", y, min(ends[net]), max(ends[net]), 0.4)
+        if net == "turn":
+            frame.hwire("met2", y, min(ends[net]), max(ends[net]), 0.2)
+        else:
+            frame.hwire("met3", y, min(ends[net]), max(ends[net]), 0.4)
+    return shared
 
 
 LOGIC = [
@@ -868,6 +917,13 @@ def phases(frame):
         gate = points[name][0]
         frame.vwire("met2", gate, 0.3, points[name][2], 0.2)
         frame.label("met2", gate, 0.4, name)
+
+    # trkh up to the turn devices of the boost groups
+    gate = points["trkh"][0]
+    frame.via2(gate, 8.6)
+    frame.via3(gate, 8.6)
+    frame.vwire("met4", gate, 8.6, BOOST_SHARED["trkh"], 0.4)
+    frame.via3(gate, BOOST_SHARED["trkh"])
     gate, out, bar = points["lin"]
     frame.vwire("met2", gate, BUS_LOW["lin"], bar, 0.2)
     frame.via2(gate, BUS_LOW["lin"])
@@ -928,8 +984,10 @@ def build(path, count=11):
         frame.via2(x, BUS_HIGH["vdd"])
     for x in (-1.4, right + 1.4):
         frame.vwire("met2", x, BUS_LOW["vss"], BUS_HIGH["vss"], 0.2)
+        frame.via2(x, BUS_LOW["shield"])
         for group in (BUS_LOW, BUS_MID, BUS_HIGH):
             frame.via2(x, group["vss"])
+    frame.hwire("met3", BUS_LOW["shield"], BIAS_LEFT + 0.2, right + 1.6, BUS_WIDTH)
 
     # dummy caps at both ends of the two cap rows, spaced as between preamplifiers
     dummy_cap(frame, -1.5 - 7.07, 11.0, 7.07, -1, BUS_MID["vss"])

@@ -100,8 +100,137 @@ def test_conversions_read_residue_and_level(tmp_path):
     assert points[3][1] == pytest.approx(0.03)
 
 
+def test_the_held_difference_is_read_before_the_trkh_edge_kicks_it(tmp_path):
+    supply = 1.8
+    names = fine_offset.VECTORS
+    held = 0.02
+    rows = []
+    for time in (0.0, 9.9e-9, 10.1e-9, 19.9e-9, 19.95e-9, 20.05e-9, 20.1e-9, 21e-9, 39.9e-9, 40.1e-9, 45e-9):
+        level = {name: 0.0 for name in names}
+        level["stb"] = supply if 10e-9 < time < 12e-9 or time > 40e-9 else 0.0
+        level["trkh"] = supply if time < 20e-9 else 0.0
+        kick = 0.02 if 19.92e-9 < time < 20.2e-9 else 0.0
+        level["vhp"] = 0.75 + held / 2 + kick
+        level["vhn"] = 0.75 - held / 2
+        level["vcmr"] = 0.75
+        for j in fine_offset.PREAMPS:
+            level[f"r{j}"] = 0.75
+            level[f"op{j}"] = 0.6
+            level[f"on{j}"] = 0.6
+        rows.append(" ".join(f"{time:e} {level[name]:e}" for name in names))
+    path = tmp_path / "fine_offset.txt"
+    path.write_text("\n".join(rows) + "\n")
+    time, columns = waveform.read_wrdata(str(path), names)
+    (level, points), = fine_offset.conversions(time, columns)
+    assert points[0][0] == pytest.approx(held)
+
+
 def test_a_garbled_record_fails(tmp_path):
     path = tmp_path / "fine_offset.txt"
     path.write_text("0 0.1 x\n")
     with pytest.raises(waveform.WaveformError):
         waveform.read_wrdata(str(path), fine_offset.VECTORS)
+
+
+NETLIST = """* two preamplifier loads of a drawn array
+.subckt fine_array vdd pgate vss
+X6 vdd pgate xp0 vdd sky130_fd_pr__pfet_01v8 w=4 l=1
+X7 xn0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
+X8 xn0 pgate
++ vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
+X9 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
+X10 xp0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+.ends
+.subckt latch xp0 pgate vdd
+X1 xp0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
+.ends
+"""
+
+
+def every_load():
+    return "".join(f"X{20 + 2 * j} vdd pgate xp{j} vdd sky130_fd_pr__pfet_01v8 w=4 l=1\n"
+                   f"X{21 + 2 * j} xn{j} pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1\n"
+                   for j in fine_offset.PREAMPS)
+
+
+def test_load_sources_are_found_in_either_orientation_and_split():
+    text = NETLIST.replace(".ends\n", every_load() + ".ends\n", 1)
+    loads = fine_offset.load_sources(text)
+    assert loads["x6"] == (0, "p")
+    assert loads["x7"] == (0, "n")
+    assert loads["x8"] == (0, "n")
+    assert "x9" not in loads and "x10" not in loads and "x1" not in loads
+    assert len(loads) == 25
+
+
+def test_a_missing_load_source_fails():
+    with pytest.raises(fine_offset.MeasureError):
+        fine_offset.load_sources(NETLIST)
+
+
+SHOW = """loads at 6.4965E-07
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xarray.x6.msky130_f m.xarray.x7.msky130_f m.xlatch0.x1.msky13
+      model xarray.x6:pshort_mode xarray.x7:pshort_mode xlatch0.x1:pshort_m
+        vds             -0.45               0.30               0.1
+      vdsat              0.16               0.16               0.1
+loads at 6.9965E-07
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xarray.x6.msky130_f m.xarray.x7.msky130_f
+        vds              0.20               0.25
+      vdsat              0.16               0.16
+"""
+
+
+def test_shown_devices_read_each_block():
+    shown = fine_offset.shown_devices(SHOW)
+    assert [when for when, _ in shown] == pytest.approx([649.65e-9, 699.65e-9])
+    assert shown[0][1]["x6"] == pytest.approx((-0.45, 0.16))
+    assert shown[1][1]["x7"] == pytest.approx((0.25, 0.16))
+    assert "xlatch0" not in shown[0][1]
+
+
+def test_a_garbled_show_block_fails():
+    with pytest.raises(fine_offset.MeasureError):
+        fine_offset.shown_devices(SHOW.replace("0.30               0.1", "0.30"))
+
+
+def test_at_balance_interpolates_to_zero_residue():
+    assert fine_offset.at_balance([(-LSB, 0.1), (LSB, 0.3)]) == pytest.approx(0.2)
+    assert fine_offset.at_balance([(LSB, 0.3), (-LSB, 0.1), (3 * LSB, 0.9)]) == pytest.approx(0.2)
+    assert fine_offset.at_balance([(2 * LSB, 0.5), (LSB, 0.3)]) == pytest.approx(0.3)
+    with pytest.raises(fine_offset.MeasureError):
+        fine_offset.at_balance([])
+
+
+@pytest.mark.parametrize("weak", ["low", "high"])
+def test_load_margin_takes_each_side_at_its_threshold(weak):
+    loads = {f"l{j}{side}": (j, side) for j in fine_offset.PREAMPS for side in "pn"}
+    found, strobes, shown = [], [], []
+    for index, (level, residue) in enumerate([("mid", 0.0), ("low", -1.0), ("low", 1.0), ("high", -1.0),
+                                              ("high", 1.0)]):
+        strobe = (index + 1) * 50e-9
+        found.append((level, [(residue * LSB, 0.0)] * 11))
+        strobes.append(strobe)
+        devices = {}
+        for name, (j, side) in loads.items():
+            margin = 0.2 + residue * (0.05 if side == "p" else -0.05)
+            if level == weak and (j, side) == (4, "n"):
+                margin -= 0.15
+            devices[name] = (-(margin + 0.16) if side == "p" else margin + 0.16, 0.16)
+        shown.append((strobe - 0.55e-9, devices))
+    margins = fine_offset.load_margin(found, strobes, shown, loads)
+    worst = {level: min(values, key=lambda value: value[2]) for level, values in margins.items()}
+    assert worst[weak] == (4, "n", pytest.approx(0.05))
+    other = "high" if weak == "low" else "low"
+    assert worst[other][2] == pytest.approx(0.2)
+
+
+def test_load_margin_fails_without_readings_or_with_a_missing_device():
+    loads = {"l0p": (0, "p")}
+    found = [("low", [(0.0, 0.0)] * 11), ("high", [(0.0, 0.0)] * 11)]
+    strobes = [50e-9, 100e-9]
+    with pytest.raises(fine_offset.MeasureError):
+        fine_offset.load_margin(found, strobes, [], loads)
+    with pytest.raises(fine_offset.MeasureError):
+        fine_offset.load_margin(found, strobes, [(49.5e-9, {}), (99.5e-9, {})], loads)

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 from . import waveform
@@ -9,9 +10,18 @@ from . import waveform
 INTERNAL_LSB = 0.0131
 PREAMPS = range(11)
 READ_LEAD = 0.2e-9
+SAMPLE_LEAD = 0.3e-9
 FIT_SPAN_LSB = 2.2
 LEVEL_SPLIT = 0.2
 LEVELS = ("mid", "low", "high")
+
+LOAD_MODEL = "sky130_fd_pr__pfet_01v8"
+LOAD_GATE = "pgate"
+LOAD_OUTPUT = re.compile(r"^x([pn])(\d+)$")
+SHOW_MARK = "loads at"
+SHOW_NAME = re.compile(r"^m\.xarray\.([^.]+)\.")
+SHOW_LEAD = 1e-9
+END_LEVELS = ("low", "high")
 
 VECTORS = (["stb", "trkh", "vhp", "vhn", "vcmr"] + [f"r{j}" for j in PREAMPS]
            + [f"op{j}" for j in PREAMPS] + [f"on{j}" for j in PREAMPS])
@@ -24,11 +34,14 @@ class MeasureError(ValueError):
 def conversions(time, columns, held=("vhp", "vhn"), outputs=("op", "on")):
     """One entry per strobe after the first: the level name and, per preamplifier, (residue_v, output_v).
 
-    The residue is the held difference when the array samples (the last fall of
-    trkh) less the line's threshold (line - vcmr) just before the strobe. The
-    level follows from line 5 against vcmr: its subrange is the low end, the
-    middle or the high end. `held` names the array's held nodes and `outputs`
-    the prefixes of its preamplifier outputs.
+    The residue is the held difference when the array samples less the line's
+    threshold (line - vcmr) just before the strobe. The array samples when
+    auto-zero ends, just before the last fall of trkh, so the difference is read
+    SAMPLE_LEAD ahead of that fall. The trkh edge and the gate lines that follow
+    it kick the held nodes by up to 20 mV for about 0.3 ns, after the gate side
+    has been isolated. The level follows from line 5 against vcmr: its subrange
+    is the low end, the middle or the high end. `held` names the array's held
+    nodes and `outputs` the prefixes of its preamplifier outputs.
     """
     held_p, held_n = held
     out_p, out_n = outputs
@@ -42,8 +55,9 @@ def conversions(time, columns, held=("vhp", "vhn"), outputs=("op", "on")):
         taken = [sample for sample in samples if sample < strobe]
         if not taken:
             raise MeasureError(f"no sample before the strobe at {strobe * 1e9:.2f} ns")
-        difference = (waveform.value_at(time, columns[held_p], taken[-1])
-                      - waveform.value_at(time, columns[held_n], taken[-1]))
+        sampled = taken[-1] - SAMPLE_LEAD
+        difference = (waveform.value_at(time, columns[held_p], sampled)
+                      - waveform.value_at(time, columns[held_n], sampled))
         read = strobe - READ_LEAD
 
         def at(name):
@@ -116,6 +130,133 @@ def summary(results):
     }
 
 
+def netlist_lines(text):
+    """Lines of a SPICE netlist with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def load_sources(text, cell="fine_array"):
+    """{instance: (preamplifier, side)} for the PMOS load sources of the cell in a netlist.
+
+    A load source is a pfet_01v8 with its gate on pgate between vdd and a
+    preamplifier output (xpN or xnN), in either orientation; a drawn load may
+    be split into several instances.
+    """
+    inside = False
+    found = {}
+    for line in netlist_lines(text):
+        fields = line.lower().split()
+        if fields[0] == ".subckt":
+            inside = fields[1] == cell
+            continue
+        if fields[0] == ".ends":
+            inside = False
+            continue
+        if not inside or not fields[0].startswith("x") or len(fields) < 6:
+            continue
+        drain, gate, source, model = fields[1], fields[2], fields[3], fields[5]
+        if model != LOAD_MODEL or gate != LOAD_GATE or "vdd" not in (drain, source):
+            continue
+        output = LOAD_OUTPUT.match(source if drain == "vdd" else drain)
+        if output:
+            found[fields[0]] = (int(output.group(2)), output.group(1))
+    wanted = {(j, side) for j in PREAMPS for side in "pn"}
+    missing = wanted - set(found.values())
+    if missing:
+        raise MeasureError(f"no load source found for {len(missing)} preamplifier outputs in {cell}")
+    return found
+
+
+def shown_devices(text):
+    """[(time, {instance: (vds, vdsat)})] from the blocks of ngspice's show that follow each 'loads at'.
+
+    show truncates device names, so an instance is taken from the name only
+    where its full name survives.
+    """
+    blocks = []
+    names = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if line.startswith(SHOW_MARK):
+            blocks.append((float(fields[-1]), {}))
+            names = []
+            continue
+        if not blocks:
+            continue
+        devices = blocks[-1][1]
+        if fields[0] == "device":
+            names = []
+            for name in fields[1:]:
+                match = SHOW_NAME.match(name.lower())
+                names.append(match.group(1) if match else None)
+        elif fields[0] in ("vds", "vdsat") and names:
+            if len(fields) - 1 != len(names):
+                raise MeasureError(f"show printed {len(fields) - 1} values for {len(names)} devices")
+            for name, value in zip(names, fields[1:]):
+                if name is None:
+                    continue
+                entry = devices.setdefault(name, {})
+                entry[fields[0]] = float(value)
+    return [(when, {name: (entry["vds"], entry["vdsat"]) for name, entry in devices.items()
+                    if "vds" in entry and "vdsat" in entry})
+            for when, devices in blocks]
+
+
+def at_balance(points):
+    """Value at zero residue from (residue, value) pairs: linear between the pair that brackets zero, else the nearest."""
+    if not points:
+        raise MeasureError("no load reading near a threshold")
+    ordered = sorted(points)
+    for (x0, y0), (x1, y1) in zip(ordered, ordered[1:]):
+        if x0 <= 0 <= x1 and x1 > x0:
+            return y0 + (y1 - y0) * (0 - x0) / (x1 - x0)
+    return min(ordered, key=lambda point: abs(point[0]))[1]
+
+
+def load_margin(found, strobes, shown, loads, levels=END_LEVELS):
+    """{level: [(preamplifier, side, margin_v)]}: vds - vdsat of every load source at its own threshold.
+
+    Each show block belongs to the conversion whose strobe follows it within
+    SHOW_LEAD. A side split into several instances keeps its worst one.
+    """
+    if len(found) != len(strobes):
+        raise MeasureError("conversions and strobes do not pair up")
+    readings = {level: {} for level in levels}
+    for (level, points), strobe in zip(found, strobes):
+        if level not in readings:
+            continue
+        blocks = [devices for when, devices in shown if 0 <= strobe - when <= SHOW_LEAD]
+        if not blocks:
+            continue
+        devices = blocks[-1]
+        worst = {}
+        for name, (j, side) in loads.items():
+            if name not in devices:
+                raise MeasureError(f"load source {name} is not in the show block before {strobe * 1e9:.2f} ns")
+            vds, vdsat = devices[name]
+            margin = abs(vds) - vdsat
+            worst[(j, side)] = min(margin, worst.get((j, side), margin))
+        for (j, side), margin in worst.items():
+            readings[level].setdefault((j, side), []).append((points[j][0], margin))
+    result = {}
+    for level in levels:
+        if not readings[level]:
+            raise MeasureError(f"no load reading at the {level} level")
+        result[level] = [(j, side, at_balance(values)) for (j, side), values in sorted(readings[level].items())]
+    return result
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, "fine_offset.txt")
@@ -129,6 +270,18 @@ def main():
         print(f"{level}: offset LSB " + " ".join(f"{offset:+.3f}" for offset in offsets))
     for name, value in summary(results).items():
         print(f"{name} = {value:.4f}")
+
+    # load headroom at each end level, from the netlist that was simulated
+    with open(os.path.join(folder, "cells.spice")) as handle:
+        loads = load_sources(handle.read())
+    with open(os.path.join(folder, "run.log")) as handle:
+        shown = shown_devices(handle.read())
+    strobes = waveform.crossings(time, columns["stb"], max(columns["stb"]) / 2, rising=True)[1:]
+    margins = load_margin(found, strobes, shown, loads)
+    for level, values in margins.items():
+        j, side, worst = min(values, key=lambda value: value[2])
+        print(f"{level}: smallest load vds - vdsat {worst:.4f} V (preamplifier {j}, {side} side)")
+    print(f"load_margin_v = {min(value[2] for values in margins.values() for value in values):.4f}")
 
 
 if __name__ == "__main__":
