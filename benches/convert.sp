@@ -104,23 +104,33 @@ set num_threads=1
 save clk p c1 c2 c3 c4 c5 c6 c7 fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fa8 fa9 fa10
 + fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 inp_source inn_source
 save xcore.nbias xcore.vb xcore.vcmr xcore.xfine_a.vbias xcore.xfine_a.vlatch xcore.xfine_b.vbias
-save xcore.xfine_b.vlatch xcore.xth.gate_p inp xcore.xth.bottom_p xcore.xth.gate_n inn
-save xcore.xth.bottom_n xcore.xth.gate_s xcore.cgate_p xcore.vhp xcore.xcoarse1.cp xcore.xcoarse7.cp
-save xcore.cgate_n xcore.vhn xcore.xcoarse1.cn xcore.xcoarse7.cn xcore.cgate_cm xcore.t8
-save xcore.t56 xcore.xfine_a.boost_p xcore.xfine_a.cp0 xcore.xfine_a.cp10 xcore.xfine_a.boost_n xcore.xfine_a.cn0
-save xcore.xfine_a.cn10
+save xcore.xfine_b.vlatch vdd
+save xcore.xfine_a.ap0 xcore.xfine_a.ap1 xcore.xfine_a.ap2 xcore.xfine_a.ap3 xcore.xfine_a.ap4 xcore.xfine_a.ap5
+save xcore.xfine_a.ap6 xcore.xfine_a.ap7 xcore.xfine_a.ap8 xcore.xfine_a.ap9 xcore.xfine_a.ap10 xcore.xfine_a.an0
+save xcore.xfine_a.an1 xcore.xfine_a.an2 xcore.xfine_a.an3 xcore.xfine_a.an4 xcore.xfine_a.an5 xcore.xfine_a.an6
+save xcore.xfine_a.an7 xcore.xfine_a.an8 xcore.xfine_a.an9 xcore.xfine_a.an10 xcore.xfine_b.ap0 xcore.xfine_b.ap1
+save xcore.xfine_b.ap2 xcore.xfine_b.ap3 xcore.xfine_b.ap4 xcore.xfine_b.ap5 xcore.xfine_b.ap6 xcore.xfine_b.ap7
+save xcore.xfine_b.ap8 xcore.xfine_b.ap9 xcore.xfine_b.ap10 xcore.xfine_b.an0 xcore.xfine_b.an1 xcore.xfine_b.an2
+save xcore.xfine_b.an3 xcore.xfine_b.an4 xcore.xfine_b.an5 xcore.xfine_b.an6 xcore.xfine_b.an7 xcore.xfine_b.an8
+save xcore.xfine_b.an9 xcore.xfine_b.an10
 tran 0.1n 516n 0 0.5n
 rusage all
 wrdata convert.txt v(clk) v(p) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)
 + v(fa0) v(fa1) v(fa2) v(fa3) v(fa4) v(fa5) v(fa6) v(fa7) v(fa8) v(fa9) v(fa10)
 + v(fb0) v(fb1) v(fb2) v(fb3) v(fb4) v(fb5) v(fb6) v(fb7) v(fb8) v(fb9) v(fb10)
 + v(inp_source) v(inn_source)
-wrdata nodes.txt v(clk) v(xcore.nbias) v(xcore.vb) v(xcore.vcmr) v(xcore.xfine_a.vbias)
-+ v(xcore.xfine_a.vlatch) v(xcore.xfine_b.vbias) v(xcore.xfine_b.vlatch) v(xcore.xth.gate_p)
-+ v(inp) v(xcore.xth.bottom_p) v(xcore.xth.gate_n) v(inn) v(xcore.xth.bottom_n)
-+ v(xcore.xth.gate_s) v(xcore.cgate_p) v(xcore.vhp) v(xcore.xcoarse1.cp) v(xcore.xcoarse7.cp)
-+ v(xcore.cgate_n) v(xcore.vhn) v(xcore.xcoarse1.cn) v(xcore.xcoarse7.cn) v(xcore.cgate_cm)
-+ v(xcore.t8) v(xcore.t56) v(xcore.xfine_a.boost_p) v(xcore.xfine_a.cp0) v(xcore.xfine_a.cp10)
-+ v(xcore.xfine_a.boost_n) v(xcore.xfine_a.cn0) v(xcore.xfine_a.cn10)
+wrdata nodes.txt v(clk) v(vdd) v(xcore.nbias) v(xcore.vb) v(xcore.vcmr) v(xcore.xfine_a.vbias)
++ v(xcore.xfine_a.vlatch) v(xcore.xfine_b.vbias) v(xcore.xfine_b.vlatch) v(xcore.xfine_a.ap0)
++ v(xcore.xfine_a.ap1) v(xcore.xfine_a.ap2) v(xcore.xfine_a.ap3) v(xcore.xfine_a.ap4)
++ v(xcore.xfine_a.ap5) v(xcore.xfine_a.ap6) v(xcore.xfine_a.ap7) v(xcore.xfine_a.ap8)
++ v(xcore.xfine_a.ap9) v(xcore.xfine_a.ap10) v(xcore.xfine_a.an0) v(xcore.xfine_a.an1)
++ v(xcore.xfine_a.an2) v(xcore.xfine_a.an3) v(xcore.xfine_a.an4) v(xcore.xfine_a.an5)
++ v(xcore.xfine_a.an6) v(xcore.xfine_a.an7) v(xcore.xfine_a.an8) v(xcore.xfine_a.an9)
++ v(xcore.xfine_a.an10) v(xcore.xfine_b.ap0) v(xcore.xfine_b.ap1) v(xcore.xfine_b.ap2)
++ v(xcore.xfine_b.ap3) v(xcore.xfine_b.ap4) v(xcore.xfine_b.ap5) v(xcore.xfine_b.ap6)
++ v(xcore.xfine_b.ap7) v(xcore.xfine_b.ap8) v(xcore.xfine_b.ap9) v(xcore.xfine_b.ap10)
++ v(xcore.xfine_b.an0) v(xcore.xfine_b.an1) v(xcore.xfine_b.an2) v(xcore.xfine_b.an3)
++ v(xcore.xfine_b.an4) v(xcore.xfine_b.an5) v(xcore.xfine_b.an6) v(xcore.xfine_b.an7)
++ v(xcore.xfine_b.an8) v(xcore.xfine_b.an9) v(xcore.xfine_b.an10)
 .endc
 .end

@@ -1,5 +1,5 @@
 Fine array in its core surroundings
-.param lsb=15.625m period=25n
+.param lsb=15.625m period=25n port_load=5f
 
 * Supplies, reference and trim at mid-code
 vdd vdd 0 {vdd}
@@ -52,39 +52,19 @@ xgain trim trim trim trim gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 gs8 gs9 gs10 gs11 gs12
 xvcmr vcmr_select vcmr vcmr_lift nbias vdd vss vcmr_buffer
 
 
-* Subrange select through 100 ohm, 2 ns after the edge that ends each sample's hold
-vsel0 sel0_source 0 pwl(0 {vdd} 126.9n {vdd} 127n 0)
-rsel0 sel0_source sel0 100
-vselb0 selb0_source 0 pwl(0 0 126.9n 0 127n {vdd})
-rselb0 selb0_source selb0 100
-vsel1 sel1_source 0 pwl(0 0)
-rsel1 sel1_source sel1 100
-vselb1 selb1_source 0 pwl(0 {vdd})
-rselb1 selb1_source selb1 100
-vsel2 sel2_source 0 pwl(0 0)
-rsel2 sel2_source sel2 100
-vselb2 selb2_source 0 pwl(0 {vdd})
-rselb2 selb2_source selb2 100
-vsel3 sel3_source 0 pwl(0 0)
-rsel3 sel3_source sel3 100
-vselb3 selb3_source 0 pwl(0 {vdd})
-rselb3 selb3_source selb3 100
-vsel4 sel4_source 0 pwl(0 0 226.9n 0 227n {vdd})
-rsel4 sel4_source sel4 100
-vselb4 selb4_source 0 pwl(0 {vdd} 226.9n {vdd} 227n 0)
-rselb4 selb4_source selb4 100
-vsel5 sel5_source 0 pwl(0 0)
-rsel5 sel5_source sel5 100
-vselb5 selb5_source 0 pwl(0 {vdd})
-rselb5 selb5_source selb5 100
-vsel6 sel6_source 0 pwl(0 0)
-rsel6 sel6_source sel6 100
-vselb6 selb6_source 0 pwl(0 {vdd})
-rselb6 selb6_source selb6 100
-vsel7 sel7_source 0 pwl(0 0 126.9n 0 127n {vdd} 226.9n {vdd} 227n 0)
-rsel7 sel7_source sel7 100
-vselb7 selb7_source 0 pwl(0 {vdd} 126.9n {vdd} 127n 0 226.9n 0 227n {vdd})
-rselb7 selb7_source selb7 100
+* Subrange through the coarse register, loaded by the clock generator as in the core
+* The thermometer inputs change well inside a cycle, so the register takes subrange 7 at
+* the load after 110 ns and subrange 4 at the load after 210 ns, and the lines move at
+* the load edge, after the array that samples has opened its held-node switches.
+vd1 d1 0 pwl(0 0 109.9n 0 110n {vdd})
+vd2 d2 0 pwl(0 0 109.9n 0 110n {vdd})
+vd3 d3 0 pwl(0 0 109.9n 0 110n {vdd})
+vd4 d4 0 pwl(0 0 109.9n 0 110n {vdd})
+vd5 d5 0 pwl(0 0 109.9n 0 110n {vdd} 209.9n {vdd} 210n 0)
+vd6 d6 0 pwl(0 0 109.9n 0 110n {vdd} 209.9n {vdd} 210n 0)
+vd7 d7 0 pwl(0 0 109.9n 0 110n {vdd} 209.9n {vdd} 210n 0)
+xclogic d1 d2 d3 d4 d5 d6 d7 load_c c1 c2 c3 c4 c5 c6 c7 sel0 sel1 sel2 sel3 sel4 sel5 sel6
++ sel7 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 vdd vss coarse_logic
 xmatrix t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24
 + t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48
 + t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64 sel0 sel1 sel2 sel3 sel4 sel5 sel6
@@ -103,74 +83,52 @@ xfine_a vhp vhn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 vcmr pa0 pa1 pa2 pa3 pa4 pa5 p
 xfine_b vhp vhn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 vcmr pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9
 + pb10 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nb10 crst_b az_b trkh_b lin_b nbias vdd vss
 + fine_array
-xlatch_a0 pa0 na0 stb_a fa0 fab0 vdd vss latch
-xlatch_a1 pa1 na1 stb_a fa1 fab1 vdd vss latch
-xlatch_a2 pa2 na2 stb_a fa2 fab2 vdd vss latch
-xlatch_a3 pa3 na3 stb_a fa3 fab3 vdd vss latch
-xlatch_a4 pa4 na4 stb_a fa4 fab4 vdd vss latch
-xlatch_a5 pa5 na5 stb_a fa5 fab5 vdd vss latch
-xlatch_a6 pa6 na6 stb_a fa6 fab6 vdd vss latch
-xlatch_a7 pa7 na7 stb_a fa7 fab7 vdd vss latch
-xlatch_a8 pa8 na8 stb_a fa8 fab8 vdd vss latch
-xlatch_a9 pa9 na9 stb_a fa9 fab9 vdd vss latch
-xlatch_a10 pa10 na10 stb_a fa10 fab10 vdd vss latch
-xlatch_b0 pb0 nb0 stb_b fb0 fbb0 vdd vss latch
-xlatch_b1 pb1 nb1 stb_b fb1 fbb1 vdd vss latch
-xlatch_b2 pb2 nb2 stb_b fb2 fbb2 vdd vss latch
-xlatch_b3 pb3 nb3 stb_b fb3 fbb3 vdd vss latch
-xlatch_b4 pb4 nb4 stb_b fb4 fbb4 vdd vss latch
-xlatch_b5 pb5 nb5 stb_b fb5 fbb5 vdd vss latch
-xlatch_b6 pb6 nb6 stb_b fb6 fbb6 vdd vss latch
-xlatch_b7 pb7 nb7 stb_b fb7 fbb7 vdd vss latch
-xlatch_b8 pb8 nb8 stb_b fb8 fbb8 vdd vss latch
-xlatch_b9 pb9 nb9 stb_b fb9 fbb9 vdd vss latch
-xlatch_b10 pb10 nb10 stb_b fb10 fbb10 vdd vss latch
+xlatch_a0 pa0 na0 stb_a fa0 fab0 vdd vss fine_latch
+xlatch_a1 pa1 na1 stb_a fa1 fab1 vdd vss fine_latch
+xlatch_a2 pa2 na2 stb_a fa2 fab2 vdd vss fine_latch
+xlatch_a3 pa3 na3 stb_a fa3 fab3 vdd vss fine_latch
+xlatch_a4 pa4 na4 stb_a fa4 fab4 vdd vss fine_latch
+xlatch_a5 pa5 na5 stb_a fa5 fab5 vdd vss fine_latch
+xlatch_a6 pa6 na6 stb_a fa6 fab6 vdd vss fine_latch
+xlatch_a7 pa7 na7 stb_a fa7 fab7 vdd vss fine_latch
+xlatch_a8 pa8 na8 stb_a fa8 fab8 vdd vss fine_latch
+xlatch_a9 pa9 na9 stb_a fa9 fab9 vdd vss fine_latch
+xlatch_a10 pa10 na10 stb_a fa10 fab10 vdd vss fine_latch
+xlatch_b0 pb0 nb0 stb_b fb0 fbb0 vdd vss fine_latch
+xlatch_b1 pb1 nb1 stb_b fb1 fbb1 vdd vss fine_latch
+xlatch_b2 pb2 nb2 stb_b fb2 fbb2 vdd vss fine_latch
+xlatch_b3 pb3 nb3 stb_b fb3 fbb3 vdd vss fine_latch
+xlatch_b4 pb4 nb4 stb_b fb4 fbb4 vdd vss fine_latch
+xlatch_b5 pb5 nb5 stb_b fb5 fbb5 vdd vss fine_latch
+xlatch_b6 pb6 nb6 stb_b fb6 fbb6 vdd vss fine_latch
+xlatch_b7 pb7 nb7 stb_b fb7 fbb7 vdd vss fine_latch
+xlatch_b8 pb8 nb8 stb_b fb8 fbb8 vdd vss fine_latch
+xlatch_b9 pb9 nb9 stb_b fb9 fbb9 vdd vss fine_latch
+xlatch_b10 pb10 nb10 stb_b fb10 fbb10 vdd vss fine_latch
 
-* Encoder input loads on both outputs of every latch
-cload_fa0 fa0 vss 5f
-cload_fab0 fab0 vss 5f
-cload_fa1 fa1 vss 5f
-cload_fab1 fab1 vss 5f
-cload_fa2 fa2 vss 5f
-cload_fab2 fab2 vss 5f
-cload_fa3 fa3 vss 5f
-cload_fab3 fab3 vss 5f
-cload_fa4 fa4 vss 5f
-cload_fab4 fab4 vss 5f
-cload_fa5 fa5 vss 5f
-cload_fab5 fab5 vss 5f
-cload_fa6 fa6 vss 5f
-cload_fab6 fab6 vss 5f
-cload_fa7 fa7 vss 5f
-cload_fab7 fab7 vss 5f
-cload_fa8 fa8 vss 5f
-cload_fab8 fab8 vss 5f
-cload_fa9 fa9 vss 5f
-cload_fab9 fab9 vss 5f
-cload_fa10 fa10 vss 5f
-cload_fab10 fab10 vss 5f
-cload_fb0 fb0 vss 5f
-cload_fbb0 fbb0 vss 5f
-cload_fb1 fb1 vss 5f
-cload_fbb1 fbb1 vss 5f
-cload_fb2 fb2 vss 5f
-cload_fbb2 fbb2 vss 5f
-cload_fb3 fb3 vss 5f
-cload_fbb3 fbb3 vss 5f
-cload_fb4 fb4 vss 5f
-cload_fbb4 fbb4 vss 5f
-cload_fb5 fb5 vss 5f
-cload_fbb5 fbb5 vss 5f
-cload_fb6 fb6 vss 5f
-cload_fbb6 fbb6 vss 5f
-cload_fb7 fb7 vss 5f
-cload_fbb7 fbb7 vss 5f
-cload_fb8 fb8 vss 5f
-cload_fbb8 fbb8 vss 5f
-cload_fb9 fb9 vss 5f
-cload_fbb9 fbb9 vss 5f
-cload_fb10 fb10 vss 5f
-cload_fbb10 fbb10 vss 5f
+* Encoder input loads on the latch outputs that leave the core
+cload_fa0 fa0 vss {port_load}
+cload_fa1 fa1 vss {port_load}
+cload_fa2 fa2 vss {port_load}
+cload_fa3 fa3 vss {port_load}
+cload_fa4 fa4 vss {port_load}
+cload_fa5 fa5 vss {port_load}
+cload_fa6 fa6 vss {port_load}
+cload_fa7 fa7 vss {port_load}
+cload_fa8 fa8 vss {port_load}
+cload_fa9 fa9 vss {port_load}
+cload_fa10 fa10 vss {port_load}
+cload_fb0 fb0 vss {port_load}
+cload_fb1 fb1 vss {port_load}
+cload_fb2 fb2 vss {port_load}
+cload_fb3 fb3 vss {port_load}
+cload_fb4 fb4 vss {port_load}
+cload_fb5 fb5 vss {port_load}
+cload_fb6 fb6 vss {port_load}
+cload_fb7 fb7 vss {port_load}
+cload_fb8 fb8 vss {port_load}
+cload_fb9 fb9 vss {port_load}
+cload_fb10 fb10 vss {port_load}
 
 * Wire estimates as in the core
 cw_vhp vhp vss 30f

@@ -1,5 +1,5 @@
 Latch offset
-.param cm=0.88 period=8n span=48m
+.param cm=0.88 period=8n span=48m single_load=5f
 
 * Supplies
 vdd vdd 0 {vdd}
@@ -65,70 +65,70 @@ cinp inp 0 200f
 cinn inn 0 200f
 
 * Twenty latches, each with its own mismatch draw, equal loads on both outputs
-xlatch0 inp inn clk outp0 outn0 vdd vss latch
+xlatch0 inp inn clk outp0 outn0 vdd vss fine_latch
 cload_p0 outp0 0 5f
 cload_n0 outn0 0 5f
-xlatch1 inp inn clk outp1 outn1 vdd vss latch
+xlatch1 inp inn clk outp1 outn1 vdd vss fine_latch
 cload_p1 outp1 0 5f
 cload_n1 outn1 0 5f
-xlatch2 inp inn clk outp2 outn2 vdd vss latch
+xlatch2 inp inn clk outp2 outn2 vdd vss fine_latch
 cload_p2 outp2 0 5f
 cload_n2 outn2 0 5f
-xlatch3 inp inn clk outp3 outn3 vdd vss latch
+xlatch3 inp inn clk outp3 outn3 vdd vss fine_latch
 cload_p3 outp3 0 5f
 cload_n3 outn3 0 5f
-xlatch4 inp inn clk outp4 outn4 vdd vss latch
+xlatch4 inp inn clk outp4 outn4 vdd vss fine_latch
 cload_p4 outp4 0 5f
 cload_n4 outn4 0 5f
-xlatch5 inp inn clk outp5 outn5 vdd vss latch
+xlatch5 inp inn clk outp5 outn5 vdd vss fine_latch
 cload_p5 outp5 0 5f
 cload_n5 outn5 0 5f
-xlatch6 inp inn clk outp6 outn6 vdd vss latch
+xlatch6 inp inn clk outp6 outn6 vdd vss fine_latch
 cload_p6 outp6 0 5f
 cload_n6 outn6 0 5f
-xlatch7 inp inn clk outp7 outn7 vdd vss latch
+xlatch7 inp inn clk outp7 outn7 vdd vss fine_latch
 cload_p7 outp7 0 5f
 cload_n7 outn7 0 5f
-xlatch8 inp inn clk outp8 outn8 vdd vss latch
+xlatch8 inp inn clk outp8 outn8 vdd vss fine_latch
 cload_p8 outp8 0 5f
 cload_n8 outn8 0 5f
-xlatch9 inp inn clk outp9 outn9 vdd vss latch
+xlatch9 inp inn clk outp9 outn9 vdd vss fine_latch
 cload_p9 outp9 0 5f
 cload_n9 outn9 0 5f
-xlatch10 inp inn clk outp10 outn10 vdd vss latch
+xlatch10 inp inn clk outp10 outn10 vdd vss fine_latch
 cload_p10 outp10 0 5f
 cload_n10 outn10 0 5f
-xlatch11 inp inn clk outp11 outn11 vdd vss latch
+xlatch11 inp inn clk outp11 outn11 vdd vss fine_latch
 cload_p11 outp11 0 5f
 cload_n11 outn11 0 5f
-xlatch12 inp inn clk outp12 outn12 vdd vss latch
+xlatch12 inp inn clk outp12 outn12 vdd vss fine_latch
 cload_p12 outp12 0 5f
 cload_n12 outn12 0 5f
-xlatch13 inp inn clk outp13 outn13 vdd vss latch
+xlatch13 inp inn clk outp13 outn13 vdd vss fine_latch
 cload_p13 outp13 0 5f
 cload_n13 outn13 0 5f
-xlatch14 inp inn clk outp14 outn14 vdd vss latch
+xlatch14 inp inn clk outp14 outn14 vdd vss fine_latch
 cload_p14 outp14 0 5f
 cload_n14 outn14 0 5f
-xlatch15 inp inn clk outp15 outn15 vdd vss latch
+xlatch15 inp inn clk outp15 outn15 vdd vss fine_latch
 cload_p15 outp15 0 5f
 cload_n15 outn15 0 5f
-xlatch16 inp inn clk outp16 outn16 vdd vss latch
+xlatch16 inp inn clk outp16 outn16 vdd vss fine_latch
 cload_p16 outp16 0 5f
 cload_n16 outn16 0 5f
-xlatch17 inp inn clk outp17 outn17 vdd vss latch
+xlatch17 inp inn clk outp17 outn17 vdd vss fine_latch
 cload_p17 outp17 0 5f
 cload_n17 outn17 0 5f
-xlatch18 inp inn clk outp18 outn18 vdd vss latch
+xlatch18 inp inn clk outp18 outn18 vdd vss fine_latch
 cload_p18 outp18 0 5f
 cload_n18 outn18 0 5f
-xlatch19 inp inn clk outp19 outn19 vdd vss latch
+xlatch19 inp inn clk outp19 outn19 vdd vss fine_latch
 cload_p19 outp19 0 5f
 cload_n19 outn19 0 5f
 
 * One latch with the load on outp alone, as when only one output is read
-xlatch_single inp inn clk outp_single outn_single vdd vss latch
-cload_single outp_single 0 5f
+xlatch_single inp inn clk outp_single outn_single vdd vss fine_latch
+cload_single outp_single 0 {single_load}
 
 .control
 set num_threads=1

@@ -15,6 +15,15 @@ xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends cg_nand2
 
+.subckt cg_nand3 a b c y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xna y a m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.26 ps=3.26
+xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.26 ps=3.26
+xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.26 ps=3.26
+.ends cg_nand3
+
 .subckt cg_nor2 a b y vdd vss
 xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -58,6 +67,13 @@ xi a y vdd vss cg_inv l=0.25
 cw y vss 3f
 .ends cg_slow
 
+* Delay stage: a minimum inverter into a MIM load of side s, for delays that need not
+* track the slow stages over the corners
+.subckt cg_delay a y vdd vss s=4
+xi a y vdd vss cg_inv
+xc y vss sky130_fd_pr__cap_mim_m3_1 w={s} l={s}
+.ends cg_delay
+
 * Input buffer
 xin1 clk clkn vdd vss cg_inv wn=0.84 wp=1.68
 xin2 clkn ck vdd vss cg_inv wn=1.68 wp=3.36
@@ -66,8 +82,7 @@ cw_ck ck vss 10f
 * Array select: P toggles on the falling edge, its rising-edge copy sel drives the arrays
 xptog pn clkn pq pn vdd vss cg_flop
 xsel pq ck sela selb vdd vss cg_flop
-xpout sela pbuf vdd vss cg_inv
-xpdrv pbuf p vdd vss cg_inv wn=0.84 wp=1.68
+xpdrv selb p vdd vss cg_inv wn=0.84 wp=1.68
 
 * Fine latch strobes rise straight from the buffered clock, gated by P, which is steady
 * for 12 ns on either side of the rising edge. The array's lines open about 1 ns after
@@ -76,14 +91,16 @@ xpdrv pbuf p vdd vss cg_inv wn=0.84 wp=1.68
 * the select chain and ends about 2 ns after the falling edge, gated by P delayed:
 * the encoder has read them by then, and the array, already in reset, has the
 * rest of the cycle to absorb the latch's reset kick before it samples again
-xpda pq kpa1 vdd vss cg_inv l=1
-xpdb kpa1 kpa2 vdd vss cg_inv l=1
-xpdc kpa2 kpa3 vdd vss cg_inv l=1
-xpdd kpa3 pad vdd vss cg_inv l=1
-xpde pn kpb1 vdd vss cg_inv l=1
-xpdf kpb1 kpb2 vdd vss cg_inv l=1
-xpdg kpb2 kpb3 vdd vss cg_inv l=1
-xpdh kpb3 pbd vdd vss cg_inv l=1
+* Each delayed P is one inverter into a MIM load. Its long NMOS sets the falling ramp
+* that ends a strobe, and the load is about fifty times that device's gate-drain
+* capacitance, so the flip-flop's fast edges do not lift the node past the rails. Four
+* l=1 inverters in a row took 2.39 V and -0.23 V at ff, 85 C.
+xpda_n pad pn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpda_p pad pn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpda_c pad vss sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
+xpdb_n pbd pq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdb_p pbd pq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpdb_c pbd vss sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
 
 * Rising-edge chain: c1 strobe, c2 hold ends, c3 track starts
 xc1a ck k1 vdd vss cg_slow
@@ -99,7 +116,8 @@ xc3b k8 k9 vdd vss cg_slow
 xc3c k9 k10 vdd vss cg_slow
 xc3d k10 c3 vdd vss cg_slow
 
-* Array chains from sel and its complement, taps q1..q4
+* Array chain from sel, taps q1..q4
+* Array B takes its controls from the same taps through gates of the other polarity.
 xa1a sela ka1 vdd vss cg_slow
 xa1b ka1 qa1 vdd vss cg_slow
 xa2a qa1 ka2 vdd vss cg_slow
@@ -108,14 +126,6 @@ xa3a qa2 ka3 vdd vss cg_slow
 xa3b ka3 qa3 vdd vss cg_slow
 xa4a qa3 ka4 vdd vss cg_slow
 xa4b ka4 qa4 vdd vss cg_slow
-xb1a selb kb1 vdd vss cg_slow
-xb1b kb1 qb1 vdd vss cg_slow
-xb2a qb1 kb2 vdd vss cg_slow
-xb2b kb2 qb2 vdd vss cg_slow
-xb3a qb2 kb3 vdd vss cg_slow
-xb3b kb3 qb3 vdd vss cg_slow
-xb4a qb3 kb4 vdd vss cg_slow
-xb4b kb4 qb4 vdd vss cg_slow
 
 * Track-and-hold and coarse phases
 xtke c3 c1 tken vdd vss cg_nand2
@@ -128,13 +138,18 @@ xhldd hldm hld vdd vss cg_inv wn=1.68 wp=3.36
 xstb1 c1 stbn vdd vss cg_inv
 xstb2 stbn strobe_c vdd vss cg_inv wn=1.68 wp=3.36
 
-* Register load follows whichever array has just taken the lines, so the lines
-* change only after the array that was strobed has left them
-xld0 linan linbn ldr vdd vss cg_nand2
-xld1 ldr ld1 vdd vss cg_slow
-xld2 ld1 ld2 vdd vss cg_slow
-xld3 ld2 ldn vdd vss cg_inv
-xld4 ldn load_c vdd vss cg_inv wn=0.84 wp=1.68
+* Register load and line enable
+* The register loads as the window between taps q1 and q4 ends, after the array that
+* was strobed has opened its lines. The array that amplifies takes the lines only once
+* the register has moved them: lines_ok falls as the window opens and rises two delay
+* stages after the load. An array that took the previous subrange had its plates lifted
+* past the off level of its reset gates.
+xldw crstai crstbn ldwn vdd vss cg_nand2
+xldi ldwn ldw vdd vss cg_inv
+xldd ldw load_c vdd vss cg_inv wn=0.84 wp=1.68
+xlda ldw ldk vdd vss cg_delay s=3.4
+xldb ldk ldwd vdd vss cg_delay s=3.4
+xlok ldw ldwd lines_ok vdd vss cg_nor2
 
 * Array A controls
 xcra qa1 qa4 crstan vdd vss cg_nor2
@@ -146,24 +161,24 @@ xazae azai az_a vdd vss cg_inv wn=1.68 wp=3.36
 xtha qa3 qa4 trkhan vdd vss cg_nor2
 xthad trkhan trkhai vdd vss cg_inv
 xthae trkhai trkh_a vdd vss cg_inv wn=1.68 wp=3.36
-xlna qa3 qa4 linan vdd vss cg_nand2
+xlna qa3 qa4 lines_ok linan vdd vss cg_nand3
 xlnad linan lin_a vdd vss cg_inv wn=1.68 wp=3.36
 * strobe A: (ck and not P) or (select B delayed and not P delayed); the driver carries
-* eleven latch tails of 8 um and their precharge gates, about 0.25 pF
+* eleven latch tails of 8 um, about 0.25 pF
+xqb2 qa2 qb2 vdd vss cg_inv
 xsta ck pn qb2 pbd stban vdd vss cg_aoi22
 xstad stban stb_a vdd vss cg_inv wn=4 wp=8
 
 * Array B controls
-xcrb qb1 qb4 crstbn vdd vss cg_nor2
-xcrbd crstbn crstbi vdd vss cg_inv
-xcrbe crstbi crst_b vdd vss cg_inv wn=1.68 wp=3.36
-xazb qb2 qb4 azbn vdd vss cg_nor2
-xazbd azbn azbi vdd vss cg_inv
-xazbe azbi az_b vdd vss cg_inv wn=1.68 wp=3.36
-xthb qb3 qb4 trkhbn vdd vss cg_nor2
-xthbd trkhbn trkhbi vdd vss cg_inv
-xthbe trkhbi trkh_b vdd vss cg_inv wn=1.68 wp=3.36
-xlnb qb3 qb4 linbn vdd vss cg_nand2
+* One gate fewer than array A's, so they switch about a gate earlier against the
+* taps. The lines keep array A's depth, which sets the strobe-to-lines margin.
+xcrb qa1 qa4 crstbn vdd vss cg_nand2
+xcrbe crstbn crst_b vdd vss cg_inv wn=1.68 wp=3.36
+xazb qa2 qa4 azbn vdd vss cg_nand2
+xazbe azbn az_b vdd vss cg_inv wn=1.68 wp=3.36
+xthb qa3 qa4 trkhbn vdd vss cg_nand2
+xthbe trkhbn trkh_b vdd vss cg_inv wn=1.68 wp=3.36
+xlnb trkhan lines_ok linbn vdd vss cg_nand2
 xlnbd linbn lin_b vdd vss cg_inv wn=1.68 wp=3.36
 xstb ck pq qa2 pad stbbn vdd vss cg_aoi22
 xstbd stbbn stb_b vdd vss cg_inv wn=4 wp=8

@@ -9,16 +9,28 @@ xinv_trke_p trke_b trke vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 xinv_hld_n hld_b hld vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv_hld_p hld_b hld vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* release the bases a little after the lift starts
+* The base precharge holds each base at ground for two slow gates after track starts,
+* while the gate takes its charge from the boost capacitor. Released with the lift, the
+* floating base was pulled 0.23 V under ground and the turn node with it (2.21 V on the
+* turn switches at ff, 85 C). A switch that raised the base early lifted the boost
+* capacitor past VDD instead.
+xdel_trk_n trk_d trk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdel_trk_p trk_d trk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdel_trkb_n trk_bd trk_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdel_trkb_p trk_bd trk_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
 * sample the plus input
 * W = 4 um with the gate lifted by VDD settles the track step with margin at ss, -40 C.
 xsw_p inp gate_p bottom_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* precharge the boost capacitor, about six times the gate load it lifts
-* The lift is 0.85 VDD, so the gate stays under 1.98 V against the lower side of the
-* switch with the full 0.25 V between input and plate at ff, 1.98 V.
-xcb_p boost_p base_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* precharge the boost capacitor, about five times the gate load it lifts
+* The lift is about 0.82 VDD, so the gate stays under 1.95 V against the lower side of
+* the switch with the full 0.26 V between input and plate at ff, 1.98 V with high
+* capacitors (0.85 VDD gave 2.02 V there).
+xcb_p boost_p base_p sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 xpre_top_p boost_p gate_p vdd boost_p sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpre_base_p base_p trk_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre_base_p base_p trk_bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * lift the gate onto the boosted plate
 xlift_p gate_p turn_p boost_p boost_p sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -35,9 +47,9 @@ xoff_p clamp_p trk_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xsw_n inn gate_n bottom_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * precharge its boost capacitor
-xcb_n boost_n base_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcb_n boost_n base_n sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 xpre_top_n boost_n gate_n vdd boost_n sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpre_base_n base_n trk_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre_base_n base_n trk_bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * lift its gate
 xlift_n gate_n turn_n boost_n boost_n sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

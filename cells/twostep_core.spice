@@ -1,4 +1,5 @@
 * Two-step ADC core
+
 .subckt twostep_core inp inn refp refn clk gain0 gain1 gain2 gain3 offset0 offset1 offset2 offset3
 + c1 c2 c3 c4 c5 c6 c7 fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fa8 fa9 fa10 fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7
 + fb8 fb9 fb10 p vdd vss
@@ -62,32 +63,32 @@ xfine_a vhp vhn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 vcmr ap0 ap1 ap2 ap3 ap4 ap5 a
 + an0 an1 an2 an3 an4 an5 an6 an7 an8 an9 an10 crst_a az_a trkh_a lin_a nbias vdd vss fine_array
 xfine_b vhp vhn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 vcmr bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10
 + bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 crst_b az_b trkh_b lin_b nbias vdd vss fine_array
-xflatch_a0 ap0 an0 stb_a fa0 fab0 vdd vss latch
-xflatch_a1 ap1 an1 stb_a fa1 fab1 vdd vss latch
-xflatch_a2 ap2 an2 stb_a fa2 fab2 vdd vss latch
-xflatch_a3 ap3 an3 stb_a fa3 fab3 vdd vss latch
-xflatch_a4 ap4 an4 stb_a fa4 fab4 vdd vss latch
-xflatch_a5 ap5 an5 stb_a fa5 fab5 vdd vss latch
-xflatch_a6 ap6 an6 stb_a fa6 fab6 vdd vss latch
-xflatch_a7 ap7 an7 stb_a fa7 fab7 vdd vss latch
-xflatch_a8 ap8 an8 stb_a fa8 fab8 vdd vss latch
-xflatch_a9 ap9 an9 stb_a fa9 fab9 vdd vss latch
-xflatch_a10 ap10 an10 stb_a fa10 fab10 vdd vss latch
-xflatch_b0 bp0 bn0 stb_b fb0 fbb0 vdd vss latch
-xflatch_b1 bp1 bn1 stb_b fb1 fbb1 vdd vss latch
-xflatch_b2 bp2 bn2 stb_b fb2 fbb2 vdd vss latch
-xflatch_b3 bp3 bn3 stb_b fb3 fbb3 vdd vss latch
-xflatch_b4 bp4 bn4 stb_b fb4 fbb4 vdd vss latch
-xflatch_b5 bp5 bn5 stb_b fb5 fbb5 vdd vss latch
-xflatch_b6 bp6 bn6 stb_b fb6 fbb6 vdd vss latch
-xflatch_b7 bp7 bn7 stb_b fb7 fbb7 vdd vss latch
-xflatch_b8 bp8 bn8 stb_b fb8 fbb8 vdd vss latch
-xflatch_b9 bp9 bn9 stb_b fb9 fbb9 vdd vss latch
-xflatch_b10 bp10 bn10 stb_b fb10 fbb10 vdd vss latch
+xflatch_a0 ap0 an0 stb_a fa0 fab0 vdd vss fine_latch
+xflatch_a1 ap1 an1 stb_a fa1 fab1 vdd vss fine_latch
+xflatch_a2 ap2 an2 stb_a fa2 fab2 vdd vss fine_latch
+xflatch_a3 ap3 an3 stb_a fa3 fab3 vdd vss fine_latch
+xflatch_a4 ap4 an4 stb_a fa4 fab4 vdd vss fine_latch
+xflatch_a5 ap5 an5 stb_a fa5 fab5 vdd vss fine_latch
+xflatch_a6 ap6 an6 stb_a fa6 fab6 vdd vss fine_latch
+xflatch_a7 ap7 an7 stb_a fa7 fab7 vdd vss fine_latch
+xflatch_a8 ap8 an8 stb_a fa8 fab8 vdd vss fine_latch
+xflatch_a9 ap9 an9 stb_a fa9 fab9 vdd vss fine_latch
+xflatch_a10 ap10 an10 stb_a fa10 fab10 vdd vss fine_latch
+xflatch_b0 bp0 bn0 stb_b fb0 fbb0 vdd vss fine_latch
+xflatch_b1 bp1 bn1 stb_b fb1 fbb1 vdd vss fine_latch
+xflatch_b2 bp2 bn2 stb_b fb2 fbb2 vdd vss fine_latch
+xflatch_b3 bp3 bn3 stb_b fb3 fbb3 vdd vss fine_latch
+xflatch_b4 bp4 bn4 stb_b fb4 fbb4 vdd vss fine_latch
+xflatch_b5 bp5 bn5 stb_b fb5 fbb5 vdd vss fine_latch
+xflatch_b6 bp6 bn6 stb_b fb6 fbb6 vdd vss fine_latch
+xflatch_b7 bp7 bn7 stb_b fb7 fbb7 vdd vss fine_latch
+xflatch_b8 bp8 bn8 stb_b fb8 fbb8 vdd vss fine_latch
+xflatch_b9 bp9 bn9 stb_b fb9 fbb9 vdd vss fine_latch
+xflatch_b10 bp10 bn10 stb_b fb10 fbb10 vdd vss fine_latch
 
-* Balance the latches' unused outputs
+* Balance the coarse latches' unused outputs
 * A latch reads its load difference as offset, so each unused output carries what its
-* used side drives: a register input (about 2.6 fF) or an encoder input and port (5 fF).
+* used side drives, a register input (about 2.6 fF). The fine latches buffer both sides.
 xbalance_c1 cdn1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xbalance_c2 cdn2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xbalance_c3 cdn3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -95,28 +96,6 @@ xbalance_c4 cdn4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xbalance_c5 cdn5 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xbalance_c6 cdn6 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xbalance_c7 cdn7 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xbalance_a0 fab0 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-xbalance_a1 fab1 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-xbalance_a2 fab2 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-xbalance_a3 fab3 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-xbalance_a4 fab4 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-xbalance_a5 fab5 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-xbalance_a6 fab6 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-xbalance_a7 fab7 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-xbalance_a8 fab8 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-xbalance_a9 fab9 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-xbalance_a10 fab10 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-xbalance_b0 fbb0 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-xbalance_b1 fbb1 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-xbalance_b2 fbb2 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-xbalance_b3 fbb3 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-xbalance_b4 fbb4 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-xbalance_b5 fbb5 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-xbalance_b6 fbb6 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-xbalance_b7 fbb7 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-xbalance_b8 fbb8 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-xbalance_b9 fbb9 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-xbalance_b10 fbb10 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
 
 * Wire estimates: held signal across both flashes, lines, VCMR, and the long control nets
 cw_vhp vhp vss 30f

@@ -23,7 +23,7 @@ def sample(points, when):
 
 
 def record(shift=None):
-    """A clean edge order: the array selected in a cycle sits 0.5 ns ahead of the one released."""
+    """A clean edge order: the array selected in a cycle takes the lines 0.4 ns after the load."""
     shift = shift or {}
     times = [step * 0.005 for step in range(int(6 * PERIOD / 0.005))]
     rise, fall = 1.0, 13.5
@@ -33,7 +33,7 @@ def record(shift=None):
                   for offset, level in ((0.0, 1.0 if cycle % 2 == 0 else 0.0),
                                         (24.99, 1.0 if cycle % 2 == 0 else 0.0))]
     waves["strobe_c"] = square(1.2, 13.7)
-    waves["load_c"] = square(2.4, 24.0)
+    waves["load_c"] = square(2.4 + shift.get("load", 0), 24.0)
     waves["trke"] = square(1.8, 13.6)
     waves["trk"] = square(1.9, 13.8)
     waves["hld"] = [(t, 1 - level) for t, level in square(1.45, 13.95)]
@@ -48,7 +48,7 @@ def record(shift=None):
             columns[f"crst_{array}"].append(1.0 if low(1.1, 1.75 + shift.get("crst_o", 0)) else 0.0)
             columns[f"az_{array}"].append(1.0 if low(1.3, 1.7) else 0.0)
             columns[f"trkh_{array}"].append(1.0 if low(1.5, 1.65) else 0.0)
-            columns[f"lin_{array}"].append(0.0 if low(2.0, 1.5 + shift.get("lin_o", 0)) else 1.0)
+            columns[f"lin_{array}"].append(0.0 if low(2.8, 1.5 + shift.get("lin_o", 0)) else 1.0)
             strobe = (not selected) and 1.25 <= phase < 15.5
             columns[f"stb_{array}"].append(1.0 if strobe else 0.0)
     return [t * 1e-9 for t in times], columns
@@ -79,3 +79,18 @@ def test_a_missing_edge_fails():
     columns["load_c"] = [0.0] * len(time)
     with pytest.raises(ValueError):
         clock.figures(time, columns)
+
+
+def test_lines_taken_before_the_load_read_negative():
+    print("register load after the selected array takes the lines")
+    time, columns = record({"load": 0.6})
+    separation, load, _ = clock.figures(time, columns)
+    assert separation == pytest.approx(-0.2, abs=0.011)
+    assert load == pytest.approx(1.8, abs=0.011)
+
+
+def test_a_load_before_the_lines_open_reads_negative():
+    print("register load before the strobed array leaves the lines")
+    time, columns = record({"load": -1.0})
+    separation, _, _ = clock.figures(time, columns)
+    assert separation == pytest.approx(-0.1, abs=0.011)

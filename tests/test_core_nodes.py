@@ -34,30 +34,41 @@ def test_too_short_a_record_fails():
         core_nodes.recovery_pct(time, values, edges)
 
 
-def test_gate_stress_takes_the_worst_side_in_either_order():
-    gate = [0.0, 2.5, 1.8]
-    low = [0.0, 0.4, 0.2]
-    high = [0.0, 1.0, 1.2]
-    assert core_nodes.gate_stress(gate, [low, high]) == pytest.approx(2.1)
-    assert core_nodes.gate_stress(gate, [high, low]) == pytest.approx(2.1)
-    assert core_nodes.gate_stress([0.0, 0.2], [[1.9, 1.9]]) == pytest.approx(1.9)
+def test_plate_margin_takes_the_highest_plate_in_either_order():
+    print("two plates, the second rising closer to the supply")
+    supply = [1.8, 1.8, 1.8]
+    low = [1.0, 1.2, 1.1]
+    high = [1.0, 1.5, 1.7]
+    assert core_nodes.plate_margin(supply, [low, high]) == (pytest.approx(0.1), 1, 2)
+    assert core_nodes.plate_margin(supply, [high, low]) == (pytest.approx(0.1), 0, 2)
 
 
-def test_a_gate_without_a_channel_fails():
+def test_a_plate_above_the_supply_reads_negative():
+    print("a plate lifted past the supply")
+    assert core_nodes.plate_margin([1.62, 1.62], [[1.0, 1.66]])[0] == pytest.approx(-0.04)
+
+
+def test_plate_margin_skips_the_samples_before_first():
+    print("a plate high only at the operating point")
+    supply = [1.8, 1.8, 1.8]
+    plate = [1.9, 1.2, 1.3]
+    assert core_nodes.plate_margin(supply, [plate], first=1)[0] == pytest.approx(0.5)
     with pytest.raises(ValueError):
-        core_nodes.gate_stress([1.0], [])
+        core_nodes.plate_margin(supply, [plate], first=3)
 
 
-def test_every_gate_and_side_is_written_once():
+def test_no_plate_or_a_short_record_fails():
+    print("missing and garbled plate records")
+    with pytest.raises(ValueError):
+        core_nodes.plate_margin([1.8], [])
+    with pytest.raises(ValueError):
+        core_nodes.plate_margin([1.8, 1.8], [[1.0]])
+
+
+def test_every_plate_of_both_arrays_is_written_once():
+    print("checking the vector list")
     names = core_nodes.vectors()
     assert len(names) == len(set(names))
-    assert names[0] == "clk"
-    assert "xcore.xth.gate_s" in names and "xcore.xth.bottom_n" in names
-
-
-def test_gate_stress_skips_the_samples_before_first():
-    gate = [3.0, 1.5, 1.6]
-    side = [0.0, 0.0, 0.1]
-    assert core_nodes.gate_stress(gate, [side], first=1) == pytest.approx(1.5)
-    with pytest.raises(ValueError):
-        core_nodes.gate_stress(gate, [side], first=3)
+    assert names[:2] == ["clk", "vdd"]
+    assert "xcore.xfine_a.ap0" in names and "xcore.xfine_b.an10" in names
+    assert len(core_nodes.PLATES) == 44

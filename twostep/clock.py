@@ -8,7 +8,7 @@ from . import waveform
 SIGNALS = ["clk", "p", "strobe_c", "load_c", "trk", "trke", "hld", "crst_a", "az_a", "trkh_a", "lin_a",
            "stb_a", "crst_b", "az_b", "trkh_b", "lin_b", "stb_b"]
 CYCLES = (3, 4)
-RISING_WINDOW = 4e-9
+RISING_WINDOW = 6e-9
 LOAD_WINDOW = 8e-9
 FALLING_WINDOW = 4e-9
 
@@ -24,7 +24,8 @@ GAPS = [
     (("lin_o", False), ("stb_o", True)),
     (("trke", True), ("hld", False)),
     (("trke", True), ("trkh_s", False)),
-    (("load_c", True), ("lin_s", True)),
+    (("load_c", True), ("lin_o", False)),
+    (("lin_s", True), ("load_c", True)),
     (("hld", False), ("strobe_c", True)),
     (("crst_o", True), ("lin_o", False)),
     (("trk", True), ("hld", False)),

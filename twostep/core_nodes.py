@@ -1,4 +1,4 @@
-"""Bias recovery and gate stress from the whole-core record."""
+"""Bias recovery and plate margin from the whole-core record."""
 
 import os
 import sys
@@ -16,17 +16,9 @@ BIAS = {
     "vlatch_b": "xcore.xfine_b.vlatch",
 }
 
-# Bootstrapped gates and the nodes on either side of their switches
-STRESS = {
-    "xcore.xth.gate_p": ["inp", "xcore.xth.bottom_p"],
-    "xcore.xth.gate_n": ["inn", "xcore.xth.bottom_n"],
-    "xcore.xth.gate_s": ["xcore.xth.bottom_p", "xcore.xth.bottom_n"],
-    "xcore.cgate_p": ["xcore.vhp", "xcore.xcoarse1.cp", "xcore.xcoarse7.cp"],
-    "xcore.cgate_n": ["xcore.vhn", "xcore.xcoarse1.cn", "xcore.xcoarse7.cn"],
-    "xcore.cgate_cm": ["xcore.vcmr", "xcore.t8", "xcore.t56", "xcore.xcoarse1.cp", "xcore.xcoarse7.cn"],
-    "xcore.xfine_a.boost_p": ["xcore.vhp", "xcore.xfine_a.cp0", "xcore.xfine_a.cp10"],
-    "xcore.xfine_a.boost_n": ["xcore.vhn", "xcore.xfine_a.cn0", "xcore.xfine_a.cn10"],
-}
+# Input-capacitor plates of both fine arrays, on the gate side of the reset switches
+PLATES = [f"xcore.xfine_{array}.{side}{index}" for array in "ab" for side in ("ap", "an")
+          for index in range(11)]
 
 END_OF_CYCLE = 0.5e-9
 SKIPPED_CYCLES = 3
@@ -34,12 +26,7 @@ SKIPPED_CYCLES = 3
 
 def vectors():
     """Every vector that the record must hold, in the order written."""
-    names = ["clk"] + list(BIAS.values())
-    for gate, sides in STRESS.items():
-        for name in [gate] + sides:
-            if name not in names:
-                names.append(name)
-    return names
+    return ["clk", "vdd"] + list(BIAS.values()) + PLATES
 
 
 def recovery_pct(time, values, edges, skipped=SKIPPED_CYCLES, before=END_OF_CYCLE):
@@ -59,15 +46,23 @@ def recovery_pct(time, values, edges, skipped=SKIPPED_CYCLES, before=END_OF_CYCL
     return max(abs(sample - level) for sample in samples) / abs(level) * 100
 
 
-def gate_stress(gate, sides, first=0):
-    """Largest voltage between a gate and either side of its switch, from sample `first` on."""
-    if not sides:
-        raise ValueError("a gate needs at least one channel node")
-    if first >= len(gate):
+def plate_margin(supply, plates, first=0):
+    """Smallest distance of any plate below the supply, the off level of its reset gates.
+
+    Returns (margin, plate index, sample index) from sample `first` on.
+    """
+    if not plates:
+        raise ValueError("no plate to judge")
+    if first >= len(supply):
         raise ValueError("nothing left of the record to judge")
-    worst = 0.0
-    for index in range(first, len(gate)):
-        worst = max(worst, max(abs(gate[index] - side[index]) for side in sides))
+    worst = None
+    for number, plate in enumerate(plates):
+        if len(plate) != len(supply):
+            raise ValueError("a plate record and the supply differ in length")
+        for index in range(first, len(supply)):
+            margin = supply[index] - plate[index]
+            if worst is None or margin < worst[0]:
+                worst = (margin, number, index)
     return worst
 
 
@@ -83,15 +78,12 @@ def main(folder=None):
         figure = recovery_pct(time, columns[name], edges)
         print(f"{label}: end-of-cycle spread {figure:.3f}%")
         worst_recovery = max(worst_recovery, figure)
-    # Skip the first cycle, whose floating plates start from the operating point
+    # Skip the first cycles, whose floating plates start from the operating point
     first = next(index for index, when in enumerate(time) if when >= edges[SKIPPED_CYCLES])
-    worst_stress = 0.0
-    for gate, sides in STRESS.items():
-        figure = gate_stress(columns[gate], [columns[side] for side in sides], first)
-        print(f"{gate}: {figure:.3f} V against its channel")
-        worst_stress = max(worst_stress, figure)
+    margin, plate, index = plate_margin(columns["vdd"], [columns[name] for name in PLATES], first)
+    print(f"{PLATES[plate]}: {margin:.3f} V below the supply at {time[index] * 1e9:.2f} ns")
     print(f"bias_recovery_pct = {worst_recovery:.4f}")
-    print(f"gate_stress_v = {worst_stress:.4f}")
+    print(f"plate_margin_v = {margin:.4f}")
 
 
 if __name__ == "__main__":
