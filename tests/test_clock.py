@@ -94,3 +94,13 @@ def test_a_load_before_the_lines_open_reads_negative():
     time, columns = record({"load": -1.0})
     separation, _, _ = clock.figures(time, columns)
     assert separation == pytest.approx(-0.1, abs=0.011)
+
+
+def test_the_load_follows_the_sampling_array_leaving_the_held_nodes():
+    index = clock.GAPS.index((("load_c", True), ("trkh_s", False)))
+    time, columns = record()
+    gaps, *_ = clock.cycle_figures(time, columns, 3)
+    assert gaps[index] == pytest.approx(0.9, abs=0.011)
+    time, columns = record({"load": -0.85})
+    gaps, *_ = clock.cycle_figures(time, columns, 3)
+    assert gaps[index] == pytest.approx(0.05, abs=0.011)

@@ -234,3 +234,8 @@ def test_load_margin_fails_without_readings_or_with_a_missing_device():
         fine_offset.load_margin(found, strobes, [], loads)
     with pytest.raises(fine_offset.MeasureError):
         fine_offset.load_margin(found, strobes, [(49.5e-9, {}), (99.5e-9, {})], loads)
+
+
+def test_an_unknown_argument_fails_before_reading():
+    with pytest.raises(ValueError):
+        fine_offset.main(["--residual"])

@@ -25,6 +25,7 @@ GAPS = [
     (("trke", True), ("hld", False)),
     (("trke", True), ("trkh_s", False)),
     (("load_c", True), ("lin_o", False)),
+    (("load_c", True), ("trkh_s", False)),
     (("lin_s", True), ("load_c", True)),
     (("hld", False), ("strobe_c", True)),
     (("crst_o", True), ("lin_o", False)),

@@ -257,7 +257,10 @@ def load_margin(found, strobes, shown, loads, levels=END_LEVELS):
     return result
 
 
-def main():
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments not in ([], ["--offsets-only"]):
+        raise ValueError(f"unknown arguments: {' '.join(arguments)}")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, "fine_offset.txt")
     print(f"reading {path}")
@@ -270,6 +273,10 @@ def main():
         print(f"{level}: offset LSB " + " ".join(f"{offset:+.3f}" for offset in offsets))
     for name, value in summary(results).items():
         print(f"{name} = {value:.4f}")
+
+    # the fine_block bench has no load readings, and says so by its argument
+    if arguments:
+        return
 
     # load headroom at each end level, from the netlist that was simulated
     with open(os.path.join(folder, "cells.spice")) as handle:
