@@ -5,7 +5,7 @@ import os
 import re
 import sys
 
-from . import waveform
+from . import netlist, waveform
 
 INTERNAL_LSB = 0.0131
 PREAMPS = range(11)
@@ -130,20 +130,6 @@ def summary(results):
     }
 
 
-def netlist_lines(text):
-    """Lines of a SPICE netlist with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def load_sources(text, cell="fine_array"):
     """{instance: (preamplifier, side)} for the PMOS load sources of the cell in a netlist.
 
@@ -153,7 +139,7 @@ def load_sources(text, cell="fine_array"):
     """
     inside = False
     found = {}
-    for line in netlist_lines(text):
+    for line in netlist.logical_lines(text):
         fields = line.lower().split()
         if fields[0] == ".subckt":
             inside = fields[1] == cell

@@ -6,13 +6,16 @@ SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"^\.ends\b", re.IGNORECASE)
 
 
-def _logical_lines(text):
+def logical_lines(text):
+    """Lines of a SPICE text with continuations joined and comments dropped."""
     lines = []
     for raw in text.splitlines():
         stripped = raw.strip()
         if not stripped or stripped.startswith("*"):
             continue
-        if stripped.startswith("+") and lines:
+        if stripped.startswith("+"):
+            if not lines:
+                raise ValueError("a continuation line opens the netlist")
             lines[-1] += " " + stripped[1:]
         else:
             lines.append(stripped)
@@ -27,7 +30,7 @@ def mosfet_count(texts, top, multipliers=True):
     """
     bodies, stack = {}, []
     for text in texts:
-        for line in _logical_lines(text):
+        for line in logical_lines(text):
             match = SUBCKT.match(line)
             if match:
                 stack.append(match.group(1).lower())

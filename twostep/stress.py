@@ -6,6 +6,7 @@ import sys
 import numpy
 
 from . import waveform
+from .netlist import logical_lines
 
 # Bootstrapped nodes of the core, each of which the bench must lift above the supply
 REQUIRED_LIFTED = (
@@ -22,22 +23,6 @@ LIFT_MARGIN = 0.3
 SKIPPED_EDGES = 1
 GROUND = {"0", "gnd"}
 PAIRS = (("gate", "source"), ("gate", "drain"), ("drain", "source"))
-
-
-def logical_lines(text):
-    """Lines of a SPICE text with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        stripped = raw.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise ValueError("a continuation line opens the netlist")
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    return lines
 
 
 def read_netlist(path, kit_root=None):
