@@ -28,3 +28,17 @@ def test_instances_ignore_multipliers():
 def test_unknown_top_fails():
     with pytest.raises(ValueError):
         netlist.mosfet_count([CELLS], "core")
+
+
+def test_a_subcircuit_defined_twice_alike_counts_once():
+    assert netlist.mosfet_count([CELLS, CELLS], "pair") == 8
+
+
+def test_two_different_definitions_fail():
+    with pytest.raises(ValueError):
+        netlist.mosfet_count([CELLS, CELLS.replace("w=1 l=0.15", "w=2 l=0.15")], "pair")
+
+
+def test_a_subcircuit_without_its_end_fails():
+    with pytest.raises(ValueError):
+        netlist.mosfet_count([CELLS.rsplit(".ends", 1)[0]], "inv")

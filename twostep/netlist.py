@@ -28,19 +28,25 @@ def mosfet_count(texts, top, multipliers=True):
     With multipliers, a device with m = 4 counts as four; without, it counts as
     the one instance that the simulator solves.
     """
-    bodies, stack = {}, []
+    bodies, headers, stack = {}, {}, []
     for text in texts:
         for line in logical_lines(text):
             match = SUBCKT.match(line)
             if match:
-                stack.append(match.group(1).lower())
-                bodies.setdefault(stack[-1], [])
+                stack.append((match.group(1).lower(), line.lower(), []))
             elif ENDS.match(line):
                 if not stack:
                     raise ValueError(".ends without .subckt")
-                stack.pop()
+                name, header, body = stack.pop()
+
+                # keep one copy of a subcircuit that a netlist defines twice alike
+                if name in bodies and (headers[name], bodies[name]) != (header, body):
+                    raise ValueError(f"two different definitions of subcircuit {name}")
+                bodies[name], headers[name] = body, header
             elif stack:
-                bodies[stack[-1]].append(line)
+                stack[-1][2].append(line)
+    if stack:
+        raise ValueError(f"no .ends for subcircuit {stack[-1][0]}")
     if top.lower() not in bodies:
         raise ValueError(f"no subcircuit {top}")
 
