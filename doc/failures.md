@@ -146,13 +146,57 @@ Figures in this section come from fine_offset runs at tt without mismatch unless
 
 **The trim search restarted the transient for every round.** Each round of DC levels ran a new transient with its own operating point, warm-up cycle and two trailing cycles. Fix: each search runs inside one transient (stop, alter, resume), with the searches and a filler sample interleaved so that the subrange changes every sample and every search alternates between the arrays. At tt the trim search gave the same T1 and T63 as the old search (-30.125 and 31.625 LSB untrimmed) in 17.6 cycles instead of 38.
 
+## Second pass after the drawn array
+
+Figures in this section come from single-bench runs (`signoff sim` at the named corner) of the design as committed with it, on the merged extraction of the drawn arrays unless the schematic is named.
+
+**The array's gate-line bootstraps overstressed their connect PMOS.** Each connect PMOS had its gate on trkh_b and its source on the lifted plate, so its oxide saw the held level plus about 0.8 VDD: 2.40 V at -33 LSB and 2.82 V at +33 LSB at ff_hot, every cycle. Fix: the connect gate follows a turn node, as in the track-and-hold. The turn node alone let the floating bottom plate fall to -0.4 V while the top plate shared its charge with the gate line, and the turn devices then saw 2.43 V, so the plate discharge now lets go about 0.5 ns late through about 26 kohm of poly. The connect and turn devices still reach 2.01 V, and the pull-up of the turn node 2.11 V, at ff_hot (stress bench); these stay open under gate_stress and mosfet_stress.
+
+**A switched bus pulled the idle gate line under ground.** boost_n ran beside lin over the whole row (33 fF), and every lin edge took it 0.13 V below VSS, which put 2.11 V on the devices of that line at ff_hot. Fix: a VSS shield between the two buses. The undershoot is now 4 mV.
+
+**The delay chains lifted their own outputs past the supply.** Four minimum l=1 inverters in a row took the fast edges of the flip-flops through their gate-drain capacitance onto weakly driven outputs, so kpa1 and kpb1 reached 2.39 V and kpb2 fell to -0.23 V at ff_hot. Fix: each delayed-P chain is one inverter (NMOS 0.42/1) into about 90 fF of MIM. A variant with l=0.6 inverters in the coarse driver brought the overshoot back (2.30 V) and was dropped. Over the stress bench at ff_hot the devices past 2.1 V fell from 127 to 67, and those past 2.2 V from 32 to 3.
+
+**Bootstrap bases and turn nodes fell under ground.** When a bootstrap released its base together with the lift, the charge that the switch gates drew from the boost capacitor pulled the floating base and the turn node 0.48 V under ground in the coarse driver and 0.23 V in the track-and-hold, which put 2.52 V on the turn switches. Fix: an NMOS on the phase ties each coarse base to its input, and the track-and-hold releases its bases two slow gates after track starts. Both raise other devices instead: the track-and-hold cascode reaches 2.07 V at tt, because the delayed release keeps the gate lifted while the discharge has started, and the coarse precharge and lift devices reach 2.25 V at ss, 1.98 V, -40 C. Smaller track-and-hold boost capacitors (7.2 um instead of 8 um, a lift of about 0.82 VDD) did not bring the lifts to 1.95 V either, because the cascode, precharge and lift devices sit at VDD when off and every edge at a 1.98 V supply couples them past it. Delays that act on one edge only, or off levels below the rails, are the next step (gate_stress, open).
+
+**The arrays took lines that still carried the previous subrange.** The coarse register loaded after the amplifying array had taken the lines, so a plate at the bottom of the range was first lifted by the old lines. At ff, 1.62 V, 85 C the plates rose past VDD, the off level of the reset gates, and the schematic arrays read 2 LSB wrong. Fix: the register loads as the coupling-reset window ends, and a lines_ok signal holds the line switches of both arrays until two delay stages after the load. The convert bench now reads 0 LSB at ff_hot with a 1.62 V supply (plate margin 0.119 V) and at ff, 1.62 V, 85 C on the schematic arrays (0.069 V, below the 0.1 V rule, which CI holds at the three corners only). The remaining peak comes from the line PMOS of the top lines, which injects more charge than its NMOS when the array leaves the lines.
+
+**The fine_array bench moved its lines at the sampling instant.** After the register load moved, autozero_residual read 4.64 mV at tt against 1.3 mV, in preamplifiers 0 to 2 only, on the first auto-zero after the input stepped from -33 to +33 LSB. Probing the plates showed cp0 8 mV above vhp as auto-zero ended at 127.07 ns: the bench switched its subrange select from sources at a fixed 127 ns, which the old timing had placed after the sampling instant. The core moves the lines at the register load, 0.4 ns after the held-node switches open. Fix: the bench takes its subrange through the coarse register, loaded by the clock generator as in the core. The row reads 0.32 mV at tt, 0.30 mV at ss_cold and 0.26 mV at ff_hot.
+
+**FA and FB were the regenerative nodes of the fine latches.** The core balanced each unused output for a 5 fF port load, and 5 fF on one side only moved a latch's offset by 11 to 16 mV. Fix: a fine_latch cell in which each regenerative node drives one minimum inverter, and the inverters' outputs are FA and FB. Loads of 5 to 100 fF on one output alone now move the trip point by less than the latch_offset bench's 0.75 mV step (tt, no mismatch). FA and FB are now low in reset and high when the input is positive, so the encoder, which counts ones, is unchanged. The 22 balance capacitors are gone.
+
+**The latch and clock generator had to pay for the inverters.** The 88 inverter devices cost about 4% a cycle. The latch lost its two internal-node precharge devices (11 to 9, 58 fewer in the core), array B's controls are gates on array A's taps instead of a chain of their own, and P is driven from the select flip-flop (the clock generator went from 222 to 194). With the bootstrap devices the core has 1,669 MOSFET instances against 1,648 before.
+
+**The load sources could not keep 0.1 V of headroom at ss_cold and the gain at ff_hot.** The resistor of each load carries the half tail minus the source current, and the constant-gm current grows 2.5 times from ss_cold to ff_hot, so any resistor share that leaves the source 0.1 V at ss_cold drops 0.7 to 0.8 V at ff_hot, where cascode and pair run out of room at +33 LSB. Open-loop auto-zero also leaves each output up to 0.1 V unbalanced at its threshold in a draw. Attempts on the fine_offset bench (5 draws, extracted unless named):
+
+| Load source and cascode | ss_cold | ff_hot |
+|---|---|---|
+| 6/1, LVT cascodes (before), schematic | margin -0.083 V, gain 7.05 | gain 10.9, change 6.3% |
+| 4/1, LVT cascodes, schematic | margin 0.111 V | gain 7.27, change 11.3% (cascodes in triode at +33 LSB) |
+| 4/1, standard cascodes | fine_offset 0.251 to 0.341 LSB, margin 0.035 to 0.125 V | fine_offset 1.815 LSB in draw 1 (gain 2.95 at +33 LSB) |
+| 3/1, standard cascodes, schematic | margin 0.17 V | gain 3.46 |
+| 5/1, standard cascodes (kept) | fine_offset 0.248 to 0.361 LSB, margin -0.005 to 0.065 V, gain 6.23 | fine_offset 0.203 to 0.253 LSB, margin 0.132 V, change up to 24.7% |
+
+The 5/1 sources avoid the ff_hot collapse at a small cost at ss_cold. A load bias that tracks the resistor drop is the next step (fine_load_margin, fine_offset, fine_gain and fine_gain_change_pct stay open).
+
+**The fine_offset bench read the held input after the array's own kick.** The array samples when auto-zero isolates its gates, before trkh falls, and the trkh edge and the gate lines then kick vhp and vhn by about 20 mV. The differential part of that kick was 1.57 mV on the extraction against 0.25 mV on the schematic, so reading the held input at the trkh crossing counted part of the kick as wiring offset. Fix: the bench reads the held difference 0.3 ns before trkh falls. This raises the residual by up to 0.07 LSB at the low level (0.267 against 0.341 LSB in one ss_cold draw).
+
+**The wiring still adds +0.13 to +0.15 LSB.** The wiring bench runs the array alone on the extraction and on the schematic without mismatch, and the largest difference of one preamplifier is 0.131 LSB at tt, 0.151 at ss_cold and 0.149 at ff_hot, against 0.03. Runs with subsets of the extracted capacitors ruled out az_b and the held-node couplings. The rest is spread over small differences between the P and N sides (gp to s +0.39 fF, gp to ngate -0.39 fF, kp to xn against kn to xp 0.54 fF) and the boost and lin couplings, and removing the boost_n to lin coupling alone made it larger (+0.15 to +0.2 LSB). Not mended.
+
+**The VCMR line switches shared their names with the load sources.** Both were xmln{j}, which hid the N-side load sources from probing. The VCMR switches are now xmlc{j}.
+
+**README's commands failed on a fresh clone.** `make convert`, `make clock` and `make ramp` did not build the drawn array, so signoff found no GDS. Every target that simulates now depends on `make extraction`, which draws, extracts and merges the array.
+
+**A failed extraction could leave an old merged netlist behind.** While the layout was being edited, build/extracted was empty and build/merged still held an older netlist, which signoff would have simulated. The Makefile and the merge script now delete the merged netlist before they start.
+
+**A coarser time step read peaks differently.** A 2.5 ns maximum step under-read gate_stress by 2.9 mV on the convert bench and moved the instant readings of vcmr_load by up to 0.37 mV. Convert, power and vcmr_load keep 0.5 ns, and only sndr and the command benches, whose codes and figures did not move, take 2.5 ns.
+
 ## Open misses
 
-These rows are not met and stand in `signoff/pending` with their figures. The figures are from the whole sign-off run of commit e15592a in a clean clone, on the schematic, except the two crossed-corner lines, which come from the crossed sweep of the same design. Every locked transistor row of the corners is met: the three that were missed (overrange, monotonic, fine_offset) were fixed by the latch timing, the line switches and the preamplifier loads above.
+These rows are not met and stand in `signoff/pending` with their figures, which that file takes from the whole sign-off run named in README. Every locked transistor row of the corners is met except fine_offset.
 
-- bias_recovery (1.64% at ss_cold) and fine_bias_recovery_pct (4.3% at ss_cold, 3.4% at tt): vbias, after the three attempts described above. Each reset joins 22 plates whose common mode follows the lines of the sample before; a driver of lower impedance, or a reset that leaves the plates' common mode where it was, is the next step.
-- latch_offset: 9.9 to 12.8 mV at 3 sigma against 6 mV, the price of the shorter latch pair that made the decision margin. It is 0.1 LSB at the preamplifier input at tt.
-- fine_gain (5.99 at ss_cold in the worst draw) and fine_gain_change_pct (6.4 to 12.5% against 5%): the preamplifier output common mode now follows the local reference at every corner, but the pair still loses gain across its own common-mode step. The plan's fallback for this is two ladders in opposite directions.
-- vcmr_input_shift: 1.71 mV at ss_cold against 1.3 mV, after three buffers.
-- At the crossed corner ff, 1.62 V, 85 C (doc/crossed_corners.md) the convert bench gives 2 LSB. Probing found the cause: an array that takes the lines while they still carry the previous subrange kicks its plates up by up to 0.5 V, the preamplifier input reaches 1.53 V against wells on vbias at 1.26 V, and the forward-biased junctions of the reset switches move about 1.3 LSB of charge across the cross-coupled reset. Not mended yet.
-- At 1.98 V and -40 C (crossed corners) the decision margin falls to 0.001 to 0.01 ns, because the array chain opens the lines 0.58 to 0.79 ns after the strobe there; the convert bench shows no error or undecided output at those corners.
+- fine_offset, fine_load_margin, fine_gain and fine_gain_change_pct: the preamplifier load cannot keep its source saturated at ss_cold and its pair out of triode at ff_hot with one resistor share, and the wiring adds +0.13 to +0.15 LSB of offset (wiring_offset). The attempts are above and under Fine array layout.
+- gate_stress and mosfet_stress: the bootstrap devices that sit at VDD when off, and the stack nodes of the single-phase clock flip-flops in the coarse register and the clock generator (2.17 to 2.29 V at ff_hot and at the 1.98 V crossed corners).
+- bias_recovery and fine_bias_recovery_pct: vbias, after the three attempts described above. Each reset joins 22 plates whose common mode follows the lines of the sample before; a driver of lower impedance, or a reset that leaves the plates' common mode where it was, is the next step.
+- latch_offset: 8.1 to 14.1 mV at 3 sigma against 6 mV, the price of the shorter latch pair that made the decision margin.
+- vcmr_input_shift at ss_cold, after three buffers: 5.04 mV in the whole sign-off run that README names, up from 3.58 mV before the lines moved behind the register load. The change has not been probed yet.
+- At ff, 1.62 V, 85 C the plates of the schematic arrays come within 0.069 V of the reset gates' off level (0.1 V is the rule at the three corners of CI), from the charge that the top lines' PMOS switches inject when an array leaves the lines. The codes are right there.
