@@ -125,7 +125,7 @@ One fine array is drawn, and both arrays A and B are simulated from its extracti
 | current mirrors | every pgate PMOS is a 4/1 unit except the 5/1 load sources, the widths that set the load ratio |
 | gate-line bootstraps | each connect PMOS takes its gate from a turn node that follows the bottom plate, and a VSS shield runs between the boost_n and lin buses (beside lin, every lin edge pulled the idle gate line 0.13 V under VSS) |
 
-`signoff run signoff/fine_array.toml` runs KLayout's and Magic's DRC with the kit's rules, extracts the layout with Magic (capacitance only, no wire resistance), matches it to `cells/fine_array.spice` with netgen, and simulates the extraction on `benches/fine_block.sp`, where sources stand for the lines, VCMR, the held input and nbias through the impedances of the blocks that drive them. The array is 29,241 um2 (signoff's figure in the run of commit 722de00). A planted layout fault (the input capacitor's top plate dropped onto the az_b bus) must fail LVS. Magic extracts no well junctions, so the junction between the vlatch follower's p-well and its deep n-well is not in the extracted netlist. The converter's benches do not simulate Magic's netlist directly. `make extraction` runs `signoff extract` on the drawn array and `twostep.extraction` merges every group of parallel fingers (same model, size and nets) into one instance with m and mult equal to its finger count, keeps every capacitor, and compares its output with Magic's netlist: it fails on any difference in devices, multiplicity or junctions, or in the capacitance between any pair of nets beyond 0.1%. The merged netlist (237 MOSFET instances against Magic's 445, 2,070 capacitors) is the fine_array cell's `extracted` netlist in `signoff/twostep.toml`, while `signoff/fine_array.toml` signs off Magic's own.
+`signoff run signoff/fine_array.toml` runs KLayout's and Magic's DRC with the kit's rules, extracts the layout with Magic (capacitance only, no wire resistance), matches it to `cells/fine_array.spice` with netgen, and simulates the extraction on `benches/fine_block.sp`, where sources stand for the lines, VCMR, the held input and nbias through the impedances of the blocks that drive them. The array is 29,241 um2 (signoff's figure in the run of commit 722de00). A planted layout fault (the input capacitor's top plate dropped onto the az_b bus) must fail LVS. Magic extracts no well junctions, so the junction between the vlatch follower's p-well and its deep n-well is not in the extracted netlist. The converter's benches do not simulate Magic's netlist directly. `make extraction` runs `signoff extract` on the drawn array and `twostep.extraction` merges every group of parallel fingers (same model, size and nets) into one instance with m and mult equal to its finger count, keeps every capacitor, and compares its output with Magic's netlist: it fails on any difference in devices, multiplicity or junctions, or in the capacitance between any pair of nets beyond 0.1%. The merged netlist (237 MOSFET instances against Magic's 445, 2,070 capacitors) is the fine_array cell's `extracted` netlist in `signoff/twostep.toml`, while `signoff/fine_array.toml` signs off Magic's own. On the fine_offset bench at tt without mismatch the two netlists gave the same offset for every preamplifier and level to within 2e-8 LSB (residual 0.1399 LSB on both, single runs on the array as drawn before this revision).
 
 ## Simulation cost
 
