@@ -22,31 +22,44 @@ def logical_lines(text):
     return lines
 
 
+def subcircuits(lines, nested=True):
+    """({name: (ports, body)}, lines outside every subcircuit) of logical netlist lines.
+
+    A subcircuit defined twice must be the same text both times, and one copy is kept.
+    Without `nested`, a subcircuit that opens inside another fails.
+    """
+    definitions, headers, outside, stack = {}, {}, [], []
+    for line in lines:
+        words = line.lower().split()
+        if SUBCKT.match(line):
+            if stack and not nested:
+                raise ValueError(f"subcircuit {words[1]} opens inside {stack[-1][0]}")
+            ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+            stack.append((words[1], ports, words[2:], []))
+        elif ENDS.match(line):
+            if not stack:
+                raise ValueError(".ends without .subckt")
+            name, ports, header, body = stack.pop()
+            if name in definitions and (headers[name], definitions[name][1]) != (header, body):
+                raise ValueError(f"subcircuit {name} defined twice, differently")
+            definitions[name], headers[name] = (ports, body), header
+        elif stack:
+            stack[-1][3].append(line)
+        else:
+            outside.append(line)
+    if stack:
+        raise ValueError(f"no .ends for subcircuit {stack[-1][0]}")
+    return definitions, outside
+
+
 def mosfet_count(texts, top, multipliers=True):
     """Kit MOSFETs under subcircuit `top`.
 
     With multipliers, a device with m = 4 counts as four; without, it counts as
     the one instance that the simulator solves.
     """
-    bodies, headers, stack = {}, {}, []
-    for text in texts:
-        for line in logical_lines(text):
-            match = SUBCKT.match(line)
-            if match:
-                stack.append((match.group(1).lower(), line.lower(), []))
-            elif ENDS.match(line):
-                if not stack:
-                    raise ValueError(".ends without .subckt")
-                name, header, body = stack.pop()
-
-                # keep one copy of a subcircuit that a netlist defines twice alike
-                if name in bodies and (headers[name], bodies[name]) != (header, body):
-                    raise ValueError(f"two different definitions of subcircuit {name}")
-                bodies[name], headers[name] = body, header
-            elif stack:
-                stack[-1][2].append(line)
-    if stack:
-        raise ValueError(f"no .ends for subcircuit {stack[-1][0]}")
+    lines = [line for text in texts for line in logical_lines(text)]
+    bodies = {name: body for name, (_, body) in subcircuits(lines)[0].items()}
     if top.lower() not in bodies:
         raise ValueError(f"no subcircuit {top}")
 

@@ -6,7 +6,7 @@ import sys
 import numpy
 
 from . import waveform
-from .netlist import logical_lines
+from .netlist import logical_lines, subcircuits
 
 # Bootstrapped nodes of the core, each of which the bench must lift above the supply
 REQUIRED_LIFTED = (
@@ -82,37 +82,16 @@ def mosfets(lines):
     An instance of a subcircuit that the netlist does not define, other than a
     kit device, cannot be mapped and fails.
     """
-    bodies, ports, top, globals_ = {}, {}, [], set(GROUND)
-    current, repeat = None, None
-    for line in lines:
-        lower = line.lower()
-        words = lower.split()
-        if words[0] == ".subckt":
-            if current is not None:
-                raise ValueError(f"subcircuit {words[1]} opens inside {current}")
-            current = words[1]
-            header = [word for word in words[2:] if "=" not in word and word != "params:"]
-            if current in bodies:
-                # a cell included twice must be the same text both times
-                repeat = (header, [])
-            else:
-                ports[current] = header
-                bodies[current] = []
-        elif words[0] == ".ends":
-            if current is None:
-                raise ValueError(".ends without .subckt")
-            if repeat is not None and repeat != (ports[current], bodies[current]):
-                raise ValueError(f"subcircuit {current} defined twice, differently")
-            current, repeat = None, None
-        elif words[0] == ".global":
+    definitions, outside = subcircuits(lines, nested=False)
+    bodies = {name: [line for line in body if line[0].lower() in "xm"]
+              for name, (_, body) in definitions.items()}
+    ports = {name: header for name, (header, _) in definitions.items()}
+    top = [line for line in outside if line[0].lower() in "xm"]
+    globals_ = set(GROUND)
+    for line in outside + [line for _, body in definitions.values() for line in body]:
+        words = line.lower().split()
+        if words[0] == ".global":
             globals_.update(words[1:])
-        elif words[0][0] in "xm":
-            if repeat is not None:
-                repeat[1].append(line)
-            else:
-                (bodies[current] if current else top).append(line)
-    if current is not None:
-        raise ValueError(f"subcircuit {current} has no .ends")
 
     found = []
 
