@@ -18,7 +18,7 @@ vtrim trim 0 0
 vclk clk_source 0 pulse({vdd} 0 13.45n 0.1n 0.1n 12.4n {period})
 rclk clk_source clk 50
 
-* Input steps 4 ns before each rising edge, while the input switches are open
+* Input steps 5 ns before each rising CLK edge, while the input switches are open
 vinp inp_source 0 pwl(0 {1+0.5*lvl0*lsb}
 + 21n {1+0.5*lvl0*lsb} 21.2n {1+0.5*lvl1*lsb}
 + 46n {1+0.5*lvl1*lsb} 46.2n {1+0.5*lvl2*lsb}

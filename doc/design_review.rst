@@ -424,6 +424,13 @@ Figures under "Covered by" come from the whole sign-off run that README names.
      - The row ``mosfet_stress`` (every device of the core, stress bench, every
        corner). The flip-flop stack nodes still reach 2.27 V at ff_hot, so the
        row is unmet and in the pending list.
+   * - D11
+     - README did not say that the sample is taken after the falling CLK
+       edge, nor which input pattern the gain_error and offset_error figures
+       hold for.
+     - minor
+     - One sentence on each in README.
+     - README, Operation and Results.
    * - V1
      - A plate margin of 0.2 V fails by design at ff, 1.62 V, 85 C.
      - serious

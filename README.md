@@ -56,6 +56,8 @@ The specification's rows (`signoff/twostep.toml`), last line `SIGNOFF OPEN twost
 | flow_slack_slow |  | not measured |  | not built |
 | flow_slack_fast |  | not measured |  | not built |
 
+The trim bench finds T1 and T63 by bisection to the middle of a 0.25 LSB bracket, converting a T1 level, a T63 level and a filler at +4.5 LSB in turn, so every T1 level follows a step of about 36 LSB and every T63 level a step of about 62 LSB from the sample before. The gain_error and offset_error figures hold for that input pattern; they were not measured with a slowly varying input.
+
 The project's own rows, from the same run:
 
 | Row | Limit | Worst figure, where, and the spread over runs | From | Status |
@@ -181,7 +183,7 @@ Each fine latch drives FA or FB through one minimum inverter on each of its rege
 
 ## Operation
 
-Cycle k starts at the rising CLK edge. The track-and-hold tracks sample k while CLK is high and holds it while CLK is low. At the next rising edge the coarse latches strobe sample k and, at the same edge, the array that P selects samples it. The coarse register loads 0.6 to 1.3 ns after the strobe, once that array has opened its held-node switches and the other array has left the lines, and sets the switch matrix. Neither array takes the lines until two delay stages after the load, so no array sees the previous subrange on its plates. The lines then settle for the rest of the cycle. At the following rising edge the array's latches strobe straight from the buffered clock, about 0.25 ns after the edge at tt, and decide before the array leaves the lines about 0.8 ns later. The fine latches hold their decision until about 2 ns after the falling edge.
+Cycle k starts at the rising CLK edge. The track-and-hold tracks sample k while CLK is high and holds it while CLK is low. It takes the sample when its switches open, not at the falling CLK edge: the clock generator opens the top-plate switches six of its slow delay stages after the buffered falling edge and the input switches two stages later, so the sample comes later at slow corners. An input that steps, such as an input multiplexer or a DC level for the trim, must therefore step after the input switches have opened, late in the hold phase and not at the falling edge; every bench that runs the track-and-hold from CLK and steps its input starts each step at least 5 ns before the rising edge and ends it 0.2 ns later. At the next rising edge the coarse latches strobe sample k and, at the same edge, the array that P selects samples it. The coarse register loads 0.6 to 1.3 ns after the strobe, once that array has opened its held-node switches and the other array has left the lines, and sets the switch matrix. Neither array takes the lines until two delay stages after the load, so no array sees the previous subrange on its plates. The lines then settle for the rest of the cycle. At the following rising edge the array's latches strobe straight from the buffered clock, about 0.25 ns after the edge at tt, and decide before the array leaves the lines about 0.8 ns later. The fine latches hold their decision until about 2 ns after the falling edge.
 
 An encoder clocked on the falling edge of CLK must read C, P and the fine latches of the array that P does not select. It adds the fine count minus 2 to 8 times the coarse count that it registered one falling edge earlier, and clamps the sum to 0 to 63. The output lags its sample by 2.5 cycles, and the first three conversions after power-up are not valid. `twostep.encoder.pair` is this pairing, and every bench that converts uses it. An output between 30% and 70% of the supply at the encoder's edge is counted as undecided, and every bench that converts holds that count to zero.
 
